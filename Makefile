@@ -1,0 +1,54 @@
+# godpierce_xo
+CONFIG := signoff/godpierce_xo.toml
+SIM := signoff sim $(CONFIG)
+BENCHES := rneg steady duty wake dcloop pdown boot
+PYTHON ?= python3
+
+.PHONY: all build test pytest signoff $(BENCHES) enfall qualifier qualifier-sim clean
+
+all: build
+
+build: qualifier
+
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+# qualifier: kit-cell netlist from Yosys, and the Icarus image for d_cosim
+qualifier: build/xo_qualifier.vvp
+	bash scripts/synth_qualifier.sh
+
+build/xo_qualifier.vvp: rtl/xo_qualifier.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
+# Icarus bench on the RTL and on the gate netlist; each exits non-zero on a failure
+qualifier-sim: qualifier
+	iverilog -g2012 -Wall -o build/tb_xo_qualifier.vvp rtl/tb_xo_qualifier.sv rtl/xo_qualifier.sv
+	vvp -n build/tb_xo_qualifier.vvp
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/tb_xo_qualifier_gates.vvp \
+		rtl/tb_xo_qualifier.sv build/xo_qualifier_gates.v \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/tb_xo_qualifier_gates.vvp
+
+# one bench at the typical corner
+$(BENCHES): build
+	$(SIM) $@ --corner tt
+
+# EN falling while oscillating, at the two far corners, recorded in doc/
+enfall: build
+	$(SIM) enfall --corner ss_cold
+	$(SIM) enfall --corner ff_hot
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

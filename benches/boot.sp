@@ -1,0 +1,41 @@
+godpierce_xo boot from EN, high range
+.include circuits/godpierce_xo.spice
+.include benches/include/board.inc
+.include $ROOT/benches/include/qualifier_cosim.inc
+.option num_threads=1 method=trap
+
+* supplies and pins; EN rises at 2 us with a 5 ns edge
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+XREF VDDB IREF bench_reference
+VEN EN0 0 pwl(0 0 2u 0 2.005u {vdd})
+REN EN0 EN 1k
+VRA RA0 0 {vdd}
+RRA RA0 RANGE 1k
+CCLK CLK 0 50f
+CRDY READY 0 50f
+
+* crystal, its motional arm seeded with 50 mV on C1, released at EN
+* That rings at 57 uA, under a tenth of the regulated motional current of about 0.64 mA.
+RM1 XIN M1 40
+LM1 M1 M2 14.07m
+CM1 M2 M5 18f
+VSEED M5 XOUT pwl(0 50m 2u 50m 2.01u 0)
+RM3 XIN M3 360
+LM3 M3 M4 14.07m
+CM3 M4 XOUT 2f
+C0 XIN XOUT 4p
+CPA XIN 0 1.5p
+CPB XOUT 0 1.5p
+CAB XIN XOUT 0.5p
+
+* analog blocks as transistors, the qualifier through d_cosim
+XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 600u 0 2n
+wrdata boot.dat v(xout) v(xin) v(clk) v(ampok)
+.endc
+.end

@@ -1,0 +1,113 @@
+godpierce_xo XOUT servo loop gain
+.include circuits/godpierce_xo.spice
+.include benches/include/board.inc
+.include benches/include/crystal.inc
+.option num_threads=1
+
+* supplies and pins
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+XREF VDDB IREF bench_reference
+VEN EN0 0 {vdd}
+REN EN0 EN 1k
+VRA RA0 0 {vdd}
+RRA RA0 RANGE 1k
+.param r1=40 l1=14.07m c1=18f c0=4p
+XX XIN XOUT crystal r1={r1} l1={l1} c1={c1} c0={c0}
+
+* leaf blocks as in godpierce_xo_analog, with the loop opened at VGB and VCTL
+* The core's supply runs through VCORE so its current can be set for the regulated case.
+XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
+VCORE VDD VDDC 0
+XCORE VDDC 0 XIN XOUT NB VCTLC VGBC RNGH ENH ENL xo_core
+XSERVO VDD 0 XOUT NB ENH ENL RSTN VGBS xo_servo
+XBANK 0 XIN XOUT RNGL xo_capbank
+XPEAK VDD 0 XOUT NB ENH ENL VPK VREF xo_peak
+XOTA VDD 0 VPK VREF NB ENH ENL VCTLO AMPOK xo_ota
+XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
+VREL RELEASE 0 0
+VRDY RDYQ 0 0
+CCLK CLK 0 50f
+CRDY READY 0 50f
+CCK CKRAW 0 10f
+
+* VCTL from the OTA, or held by VHOLD at the regulated core current
+RLINK VCTLO VCTLC 1
+RHOLD VHOLD VCTLC 1e12
+VHOLD VHOLD 0 1.2
+
+* Middlebrook probe: series voltage and shunt current injection at VGB
+VINJ VGBC VGBS dc 0 ac 0
+IINJ 0 VGBC dc 0 ac 0
+
+.control
+* loop gain from the two injections, T = (Tv Ti - 1) / (Tv + Ti + 2)
+define loopgain(vs, vc, iv) ((-vs/vc)*(iv/(1-iv)) - 1)/((-vs/vc) + (iv/(1-iv)) + 2)
+
+set worst = 1000
+foreach k 1 2 3 4
+  if $k = 1
+    set case = hi_rest
+  end
+  if $k = 2
+    set case = hi_hold
+  end
+  if $k = 4
+    set case = lo_hold
+  end
+  if $k = 3
+    set case = lo_rest
+    alterparam r1=80
+    alterparam l1=84.4m
+    alterparam c1=12f
+    alterparam c0=3.5p
+    reset
+    alter VRA dc = 0
+  end
+  alter RLINK resistance = 1
+  alter RHOLD resistance = 1e12
+  if $k = 2
+    * regulated core current from the architecture's budget: 20 uA, 24 uA with its mirrors
+    alter RLINK resistance = 1e12
+    alter RHOLD resistance = 1
+    dc VHOLD 0.3 1.6 0.005
+    meas dc vreg when i(VCORE)=24u
+    alter VHOLD dc = $&vreg
+  end
+  if $k = 4
+    * regulated core current from the architecture's budget: 15 uA, 19 uA with its mirrors
+    alter RLINK resistance = 1e12
+    alter RHOLD resistance = 1
+    dc VHOLD 0.3 1.6 0.005
+    meas dc vreg when i(VCORE)=19u
+    alter VHOLD dc = $&vreg
+  end
+  op
+  let xout_dc = v(xout)
+  echo "xout_dc_$case = $&xout_dc"
+  alter @VINJ[acmag] = 1
+  alter @IINJ[acmag] = 0
+  ac dec 40 100 10e6
+  set vrun = $curplot
+  alter @VINJ[acmag] = 0
+  alter @IINJ[acmag] = 1
+  ac dec 40 100 10e6
+  set irun = $curplot
+  let t = loopgain({$vrun}.v(vgbs), {$vrun}.v(vgbc), {$irun}.i(vinj))
+  let tm = db(t)
+  let tp = 180/pi*cph(t)
+  meas ac fc when tm=0
+  meas ac pc find tp when tm=0
+  let pm = pc + 180
+  let fck = fc/1e3
+  echo "fc_$case = $&fck"
+  echo "pm_$case = $&pm"
+  if pm < $worst
+    set worst = $&pm
+  end
+  alter @VINJ[acmag] = 0
+  alter @IINJ[acmag] = 0
+end
+echo "pm_deg = $worst"
+.endc
+.end

@@ -1,0 +1,52 @@
+godpierce_xo CLK duty cycle at 10 and 5 MHz
+.option num_threads=1 method=trap
+
+* supply and controls
+VDD VDD 0 {vdd}
+VEN ENS 0 {vdd}
+REN ENS ENH 1k
+VRST RSTS 0 {vdd}
+RRST RSTS RSTN 1k
+VREL RELS 0 {vdd}
+RREL RELS RELEASE 1k
+VRDY RDYS 0 {vdd}
+RRDY RDYS RDYQ 1k
+
+* crystal pin: source impedance and the load capacitors
+VSRC SRC 0 SIN(0.85 0.3 10e6 0 0 0)
+RSRC SRC XIN 1k
+CXIN XIN 0 20p
+
+XDUT VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
+
+* loads: flop clock pin and wire, CLK load, logic input
+CCKRAW CKRAW 0 10f
+CCLK CLK 0 50f
+CREADY READY 0 5f
+
+.save v(CLK) v(XIN) v(xdut.G) v(xdut.VB)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The 1 kohm source and 20 pF load form a low-pass, so the source is raised to give the swing at XIN.
+* The bias starts settled from the operating point; the sine's start moves G's mean, which decays
+* with the 0.5 us high-pass time constant, so the post script measures from 6 us.
+alter @vsrc[sin] = [ 0.85 0.4854 10e6 0 0 0 ]
+tran 0.1n 8.2u 0 0.1n
+wrdata duty_10_0.6.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+
+alter @vsrc[sin] = [ 0.85 0.9708 10e6 0 0 0 ]
+tran 0.1n 8.2u 0 0.1n
+wrdata duty_10_1.2.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+
+alter @vsrc[sin] = [ 0.85 0.3555 5e6 0 0 0 ]
+tran 0.2n 10.4u 0 0.2n
+wrdata duty_5_0.6.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+
+alter @vsrc[sin] = [ 0.85 0.7110 5e6 0 0 0 ]
+tran 0.2n 10.4u 0 0.2n
+wrdata duty_5_1.2.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+.endc
+.end

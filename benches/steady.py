@@ -1,0 +1,229 @@
+"""Regulated swing: sine drive across XIN-XOUT with the loop closed, then the seeded whole circuit."""
+
+import math
+import sys
+from pathlib import Path
+
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from xomeasure import (  # noqa: E402
+    MeasurementError,
+    cycle_swings,
+    duty_cycle,
+    envelope_drift,
+    frequency,
+    fundamental,
+    interpolate_where,
+    read_wrdata,
+)
+from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
+from xodeck import CRYSTALS, common, cosim_qualifier, motional_arm, series_fs  # noqa: E402
+
+# motional current amplitudes of the coarse steps that locate the setpoint at any corner
+COARSE_AMPS = {"hi": [0.45e-3, 0.60e-3, 0.80e-3], "lo": [0.26e-3, 0.35e-3, 0.46e-3]}
+COARSE_CYCLES = {"hi": 400, "lo": 200}
+
+# fine steps around the coarse crossing, and the cycles each settles for
+# Steps that all lie on one side of R1 are moved by a window's width, at most twice.
+FINE_SHARES = [0.94, 1.0, 1.06]
+FINE_TRIES = 3
+SETTLE_CYCLES = {"hi": 900, "lo": 450}
+MEASURE_CYCLES = 40
+SEEDED_CYCLES = 1100
+
+# the seeded envelope settles in about 300 cycles; its hold is judged over the last 500
+HOLD_CYCLES = 500
+
+# saturation voltage of one core NMOS unit, for its headroom at XOUT's trough
+VDSAT = "@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8[vdsat]"
+
+# nets that hold the loop and servo state, seeded from their mean over the drive step's last cycles
+STATE_NETS = [
+    "xin", "xout", "xdut.vctl", "xdut.vpk", "xdut.vref", "xdut.vgb", "xdut.xcore.g",
+    "xdut.xservo.z", "xdut.xservo.f",
+]
+
+
+def drive_deck(env, key, amps, cycles, tag):
+    crystal = CRYSTALS[key]
+    fs = series_fs(crystal)
+    period = 1.0 / fs
+    step = cycles * period
+    points = []
+    for k, amp in enumerate(amps):
+        points += [f"{k * step + (2e-6 if k else 0):.9g}", f"{amp:.6g}", f"{(k + 1) * step:.9g}", f"{amp:.6g}"]
+    probes = []
+    for k in range(len(amps)):
+        end = (k + 1) * step
+        for net in STATE_NETS:
+            label = net.replace(".", "_")
+            probes.append(f"meas tran s{k}_{label} avg v({net}) from={end - 10 * period:.9g} to={end:.9g}")
+            probes.append(f'echo "state{k}_{label} = $&s{k}_{label}"')
+    probes = "\n".join(probes)
+    saves = " ".join(["v(xin)", "v(xout)", "i(VDD)", "v(clk)", "i(VDRIVE)", VDSAT]
+                     + [f"v({net})" for net in STATE_NETS if net not in ("xin", "xout")])
+    return common(env, crystal, "drive") + f"""
+* motional arm replaced by its current, with 100 Mohm of source resistance
+* The amplitude steps over 2 us so the loop sees no jump.
+BDRIVE XOUT DRV I = pwl(time, {', '.join(points)}) * sin({2 * math.pi * fs:.9g} * time)
+VDRIVE DRV XIN 0
+RDRIVE XOUT XIN 100meg
+
+XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+* release held on so CLK runs into its load
+VREL REL0 0 {float(env['SIGNOFF_VDD'])}
+RREL REL0 RELEASE 1k
+RRDY RDYQ 0 100k
+CCK CKRAW 0 10f
+
+.control
+save {saves}
+tran {period / 100:.6g} {len(amps) * step:.9g} 0 {period / 100:.6g}
+{probes}
+wrdata {tag}_{key}.dat v(xin) v(xout) i(VDD) v(clk) i(VDRIVE) {VDSAT}
+.endc
+.end
+"""
+
+
+def measure_drive(folder, key, amps, cycles, tag, figures):
+    crystal = CRYSTALS[key]
+    fs = series_fs(crystal)
+    period = 1.0 / fs
+    data = read_wrdata(Path(folder) / f"{tag}_{key}.dat")
+    t = data["time"]
+    vin, vout = data["v(xin)"], data["v(xout)"]
+    steps = []
+    for k, amp in enumerate(amps):
+        end = (k + 1) * cycles * period
+        start = end - MEASURE_CYCLES * period
+        window = (t >= start - period) & (t <= end + period)
+        tw = t[window]
+        voltage = fundamental(tw, vin[window] - vout[window], fs, start, end)
+        current = fundamental(tw, data["i(vdrive)"][window], fs, start, end)
+        impedance = voltage / current
+        swing = cycle_swings(tw, vout[window], fs, start)[:MEASURE_CYCLES].mean()
+        inside = (t >= start) & (t <= end)
+        steps.append({
+            "amp": amp,
+            "rneg": -impedance.real,
+            "swing": swing,
+            "xout_min": vout[inside].min(),
+            "core_margin": (vout[inside] - data[VDSAT.lower()][inside]).min(),
+            "idd": -data["i(vdd)"][inside].mean(),
+            "duty": duty_cycle(t[inside], data["v(clk)"][inside], float(data["v(clk)"][inside].max()) / 2),
+            "state": {net: figures[f"state{k}_{net.replace('.', '_')}"] for net in STATE_NETS},
+        })
+    return steps
+
+
+def regulated_point(steps, r1):
+    """Interpolate the drive steps at the swing where the negative resistance equals R1."""
+    rneg = [step["rneg"] for step in steps]
+    swing = interpolate_where([step["swing"] for step in steps], rneg, r1)
+    for k in range(len(steps) - 1):
+        low, high = steps[k], steps[k + 1]
+        if (low["swing"] - swing) * (high["swing"] - swing) <= 0:
+            share = (swing - low["swing"]) / (high["swing"] - low["swing"])
+            point = {"swing": swing}
+            for name in ("amp", "idd", "duty"):
+                point[name] = low[name] + share * (high[name] - low[name])
+            point["state"] = {
+                net: low["state"][net] + share * (high["state"][net] - low["state"][net])
+                for net in STATE_NETS
+            }
+            return point
+    raise MeasurementError("regulated swing lies outside the drive steps")
+
+
+def seeded_deck(env, key, point):
+    crystal = CRYSTALS[key]
+    fs = series_fs(crystal)
+    period = 1.0 / fs
+    seed = point["amp"] / (2 * math.pi * fs * crystal["c1"])
+    initial = " ".join(f"v({net})={value:.6g}" for net, value in point["state"].items())
+    # C1 starts charged, so the arm rings at the regulated current from the start.
+    return common(env, crystal, "seeded") + motional_arm(crystal, seed, 1e-9) + f"""
+XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+{cosim_qualifier(env)}
+.ic {initial}
+
+.control
+tran {period / 250:.6g} {SEEDED_CYCLES * period:.9g} 0 {period / 250:.6g}
+wrdata seeded_{key}.dat v(xout) v(clk) i(VDD)
+.endc
+.end
+"""
+
+
+def measure_seeded(folder, key, point):
+    crystal = CRYSTALS[key]
+    fs = series_fs(crystal)
+    data = read_wrdata(Path(folder) / f"seeded_{key}.dat")
+    t, vout, clk = data["time"], data["v(xout)"], data["v(clk)"]
+    level = float(signoff_environment()["SIGNOFF_VDD"]) / 2
+    released = t[clk > level]
+    if released.size == 0:
+        raise MeasurementError("CLK was never released in the seeded run")
+    after = t >= released[0]
+    f_clk = frequency(t[after], clk[after], level)
+    swings = cycle_swings(t, vout, fs, t[0] + 100 / fs)
+    return {
+        f"clk_pull_{key}_ppm": (f_clk / fs - 1.0) * 1e6,
+        f"drift_{key}_pct": 100 * envelope_drift(swings, HOLD_CYCLES),
+        f"seeded_swing_{key}_vpp": swings[-50:].mean(),
+        f"idd_{key}_ua": -1e6 * data["i(vdd)"][after].mean(),
+        f"clk_duty_{key}_pct": duty_cycle(t[after], clk[after], level),
+    }
+
+
+def main():
+    env = signoff_environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    results = {}
+    for key, crystal in CRYSTALS.items():
+        amps, cycles = COARSE_AMPS[key], COARSE_CYCLES[key]
+        figures = run_deck(drive_deck(env, key, amps, cycles, "coarse"), folder, f"coarse_{key}")
+        coarse = measure_drive(folder, key, amps, cycles, "coarse", figures)
+        centre = interpolate_where([step["amp"] for step in coarse], [step["rneg"] for step in coarse], crystal["r1"])
+
+        cycles = SETTLE_CYCLES[key]
+        for attempt in range(FINE_TRIES):
+            amps = [share * centre for share in FINE_SHARES]
+            figures = run_deck(drive_deck(env, key, amps, cycles, "drive"), folder, f"drive_{key}")
+            steps = measure_drive(folder, key, amps, cycles, "drive", figures)
+            rneg = [step["rneg"] for step in steps]
+            if min(rneg) <= crystal["r1"] <= max(rneg):
+                break
+            shift = FINE_SHARES[-1] - FINE_SHARES[0]
+            centre *= 1 - shift if max(rneg) < crystal["r1"] else 1 + shift
+            print(f"step {key}: drive steps missed R1 ({rneg}), moved to {centre * 1e3:.3f} mA", file=sys.stderr)
+        for k, step in enumerate(steps):
+            print(f"step {key} {k}: drive {step['amp'] * 1e3:.3f} mA, swing {step['swing']:.4f} Vpp, "
+                  f"rneg {step['rneg']:.1f} ohm, xout min {step['xout_min']:.3f} V, "
+                  f"vds - vdsat {step['core_margin']:.3f} V", file=sys.stderr)
+        point = regulated_point(steps, crystal["r1"])
+        results[f"swing_{key}_vpp"] = point["swing"]
+        results[f"duty_drive_{key}_pct"] = point["duty"]
+        results[f"xout_min_{key}_v"] = min(step["xout_min"] for step in steps)
+        results[f"core_margin_{key}_v"] = min(step["core_margin"] for step in steps)
+        if key == "hi":
+            results["idd_drive_hi_ua"] = 1e6 * point["idd"]
+
+        run_deck(seeded_deck(env, key, point), folder, f"seeded_{key}")
+        seeded = measure_seeded(folder, key, point)
+        results.update(seeded)
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"steady: {error}", file=sys.stderr)
+        sys.exit(1)

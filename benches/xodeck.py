@@ -1,0 +1,77 @@
+"""Deck parts shared by the command benches: supplies, pins, the crystal and the d_cosim qualifier."""
+
+import math
+from pathlib import Path
+
+from xomeasure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CRYSTALS = {
+    "hi": {"range": 1, "fs": 10e6, "r1": 40.0, "l1": 14.07e-3, "c1": 18e-15, "c0": 4e-12},
+    "lo": {"range": 0, "fs": 5e6, "r1": 80.0, "l1": 84.4e-3, "c1": 12e-15, "c0": 3.5e-12},
+}
+
+
+def series_fs(crystal):
+    return 1.0 / (2 * math.pi * math.sqrt(crystal["l1"] * crystal["c1"]))
+
+
+def common(env, crystal, title, enable=None):
+    """Header, supplies, pins and the crystal's static part; EN is high unless enable gives its source."""
+    vdd = float(env["SIGNOFF_VDD"])
+    enable = enable or f"{vdd}"
+    return f"""* godpierce_xo {title}, {env['SIGNOFF_CORNER']}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/circuits/godpierce_xo.spice
+.include {ROOT}/benches/include/board.inc
+.option num_threads=1 method=trap
+
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+XREF VDDB IREF bench_reference
+VEN EN0 0 {enable}
+REN EN0 EN 1k
+VRA RA0 0 {vdd * crystal['range']}
+RRA RA0 RANGE 1k
+CCLK CLK 0 50f
+CRDY READY 0 50f
+
+* static part of the crystal, package and board
+C0 XIN XOUT {crystal['c0']}
+CPA XIN 0 1.5p
+CPB XOUT 0 1.5p
+CAB XIN XOUT 0.5p
+* third-overtone arm
+RM3 XIN M3 {9 * crystal['r1']}
+LM3 M3 M4 {crystal['l1']}
+CM3 M4 XOUT {crystal['c1'] / 9}
+"""
+
+
+def motional_arm(crystal, seed, release):
+    """The crystal's motional arm with C1 charged to seed volts until release seconds."""
+    return f"""
+* motional arm, C1 charged at the start and released
+RM1 XIN M1 {crystal['r1']}
+LM1 M1 M2 {crystal['l1']}
+CM1 M2 M5 {crystal['c1']}
+VSEED M5 XOUT pwl(0 {seed:.6g} {release:.6g} {seed:.6g} {release + 10e-9:.6g} 0)
+"""
+
+
+def cosim_qualifier(env):
+    """The d_cosim qualifier include, pointed at the Icarus image for plain ngspice."""
+    text = (ROOT / "benches/include/qualifier_cosim.inc").read_text()
+    image = ROOT / "build/xo_qualifier.vvp"
+    if not image.is_file():
+        raise MeasurementError(f"{image} is missing; run make build")
+    # ngspice lowercases the d_cosim path, so it is given as a lowercase link in the run folder.
+    link = Path(env["SIGNOFF_DIR"]) / "qualifier.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    return text.replace("$ROOT/build/xo_qualifier.vvp", "qualifier.vvp")
+
+

@@ -1,0 +1,80 @@
+* five-transistor OTA with resistive load and output pole, and the AMPOK flag
+.subckt xo_ota VDD VSS VPK VREF NB ENH ENL VCTL AMPOK
+
+* tail, one NB unit (2 uA)
+XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, VREF on the diode side
+* W/L = 16, near weak inversion
+XM1 DIO VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 VCTL VPK TAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* mirror 1:2
+* The second output unit puts VCTL near 0.75 V with VPK = VREF, inside the core's control
+* range, where a 1:1 mirror would leave it at the bottom.
+* W = 24 um, weak inversion for the VDD rail
+XMP1 DIO DIO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2 VCTL DIO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP3 VCTL DIO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* load, sets gain near 16
+XRL1 VCTL RL1 VSS sky130_fd_pr__res_high_po w=0.35 l=150
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po w=0.35 l=150
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po w=0.35 l=150
+XRL4 RL3 RLS VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* open in power-down
+XMRL RLS ENH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output pole near 110 kHz
+* the core's 100 fF of gate is left to the bench
+XCO VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* AMPOK threshold, VDD - 0.35 V
+XRT1 VDD RT1 VSS sky130_fd_pr__res_high_po w=0.35 l=195
+XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po w=0.35 l=195
+XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po w=0.35 l=195
+XRT4 RT3 VTH VSS sky130_fd_pr__res_high_po w=0.35 l=195
+* 0.5 uA, four NB units in series
+XBT1 VTH NB BT1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT2 BT1 NB BT2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT3 BT2 NB BT3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT4 BT3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* comparator, VCTL on the diode side
+XM5 CD VCTL CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 C1 VTH CT VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP5 CD CD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP6 C1 CD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator tail, 0.5 uA
+XBC1 CT NB BC1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC2 BC1 NB BC2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC3 BC2 NB BC3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC4 BC3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage
+* C1 falls only to the comparator's tail level, so only an lvt PMOS turns on from it. The
+* header XMS6 removes that device's leakage in power-down.
+XMS6 C2H ENL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7 C2 C1 C2H VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second-stage load, 0.5 uA
+XBS1 C2 NB BS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBS2 BS1 NB BS2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBS3 BS2 NB BS3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBS4 BS3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output buffer
+* L = 0.5 um: at 0.15 um the PMOS leaks about 50 nA/um at ff, 85 C
+XMN8 C3 C2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP8 C3 C2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN9 AMPOK C3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP9 AMPOK C3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down: VCTL to VDD, mirrors off, AMPOK low
+XMS1 DIO ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 VCTL ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 CD ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 C1 ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS5 C2 ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* no wire-load estimate; the benches load VCTL and AMPOK
+.ends

@@ -1,0 +1,78 @@
+* XOUT DC servo: PI amplifier that holds the mean of XOUT at 0.47 VDD through VGB
+.subckt xo_servo VDD VSS XOUT NB ENH ENL RSTN VGB
+
+* reference, 0.47 VDD from a 400 kohm divider
+* The switch is a header, so VR falls to VSS in power-down and no current runs from the
+* divider through the sense resistors into the clamped XOUT.
+XRHD RH ENL VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRT1 RH RT1 VSS sky130_fd_pr__res_high_po w=0.5 l=162.1
+XRT2 RT1 VR VSS sky130_fd_pr__res_high_po w=0.5 l=162.1
+XRB1 VR RB1 VSS sky130_fd_pr__res_high_po w=0.5 l=143.6
+XRB2 RB1 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=143.6
+
+* sense: 1 Mohm from XOUT and 0.57 Mohm to VR scale the error by 0.4 and load XOUT by 0.4 ohm at 10 MHz
+XRS1 XOUT RS1 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRS4 RS3 F VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRS5 F RS5 VSS sky130_fd_pr__res_high_po w=0.35 l=305
+XRS6 RS5 VR VSS sky130_fd_pr__res_high_po w=0.35 l=305
+* sense pole near 270 kHz, seven times the servo crossover
+XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* tail, about 120 nA: an NB unit scaled by W/L 0.05 into a PMOS mirror
+XNT PT NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPT PT PT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT2 TAIL PT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair in weak inversion, Gm about 1.5 uS; lvt keeps the tail saturated at ss, 1.62 V, -40 C
+* The PI network makes the DC gain the proportional gain times Rout/RZ, so L = 8 um on the pair
+* and the mirror raises Rout until XOUT's mean moves under 20 mV across the swing range.
+XM1 D1 F TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 VGB VR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror load
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 VGB D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PI network: 2 Mohm and 12.5 pF, zero near 6 kHz
+XRZ1 VGB RZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRZ2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRZ3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRZ4 RZ3 RZ4 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRZ5 RZ4 RZ5 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRZ6 RZ5 RZ6 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRZ7 RZ6 RZ7 VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XRZ8 RZ7 Z VSS sky130_fd_pr__res_high_po w=0.35 l=268
+XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+
+* precharge while RSTN is still low after EN
+* VGB and the PI capacitor start at the gate voltage of one core unit at its full 6 uA, so XOUT
+* does not rail while the 200 nA amplifier slews 12.5 pF.
+XPN1 PRE ENL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPN2 PRE RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPP1 PRE ENL PP1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPP2 PP1 RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPIN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica of one core unit, fed 6 uA by three NB units through a PMOS mirror, on only in precharge
+XRS1 RPD NB RS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS2 RPD NB RS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS3 RPD NB RS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSW RS1 PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPD RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRPM VREP RPD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRND VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPU RPD PRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge switches on VGB and the PI capacitor
+XSGN VREP PRE VGB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSGP VREP PREB VGB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSZN VREP PRE Z VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSZP VREP PREB Z VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down: VGB and the tail mirror off
+XPDG VGB ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDT PT ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends

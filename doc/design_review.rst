@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation. The table
+keeps each finding, its fix and the run that covers it. Findings DR-1 to DR-11 come from the first
+review of the plan. R2-1 to R2-6 come from a second reading of the plan against the specification,
+and were checked here on the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A bias resistor from XOUT to the gate ties their DC levels. The gate's DC falls by
+       n UT ln I0(x) under a large swing, so XOUT's trough goes below VSS and the core enters triode.
+     - high
+     - XIN is coupled into the gates through Cg, the gates are biased through Rg from VGB, and
+       xo_servo holds XOUT's mean at 0.47 VDD with a PI amplifier.
+     - steady prints XOUT's lowest level at every drive step (project row xout_min); dcloop
+   * - DR-2
+     - A PMOS-input OTA has no input range at ss, -40 C, 1.62 V, where the pfet's threshold is
+       near 1.18 V. The loop would stay at full current.
+     - high
+     - The input pair type and the detector levels are chosen together against the headroom rule.
+     - ota_headroom at every corner, printing the tail's VDS and current, the gain and the output pole
+   * - DR-3
+     - A subthreshold follower gives VPK - VREP = n UT ln I0(x), not the amplitude, so a drop sized
+       for the amplitude regulates above 1.2 Vpp.
+     - high
+     - Follower and replica in an isolated p-well with bulk tied to source; the drop is sized from
+       the detector's own transfer.
+     - peak_transfer at 0.3, 0.45 and 0.6 V amplitude; swing rows
+   * - DR-4
+     - Trapezoidal integration shifts an oscillator's frequency by -(w h)^2/12, and Gear damps more
+       than the crystal loses.
+     - high
+     - Every deck with a crystal uses trapezoidal integration; frequency runs use steps of T/250.
+     - tests/test_tank.py reads a lossless tank's frequency within 60 ppm at the bench's settings
+   * - DR-5
+     - CLK released 1024 cycles after the first squarer edge comes at tens of millivolts, where
+       offsets set the duty.
+     - high
+     - AMPOK from xo_ota; the qualifier counts only while synchronised AMPOK is high.
+     - qualifier testbench; boot prints the swing at the first CLK edge
+   * - DR-6
+     - A boot run that ends at release reads a swing that is still growing.
+     - medium
+     - boot runs until the envelope moves less than 1% over 500 cycles.
+     - boot at tt
+   * - DR-7
+     - Poles at three times the amplitude loop's crossover leave 55 to 59 degrees.
+     - medium
+     - OTA pole at six times and detector pole at ten times the highest crossover.
+     - model rows loop_hi and loop_lo (not built yet, listed in signoff/pending)
+   * - DR-8
+     - CI time: five settled amplitudes per range and two seeded runs exceed 30 minutes.
+     - medium
+     - steady uses three amplitudes, each started from the last one's state.
+     - CI prints its wall time
+   * - DR-9
+     - An IREF shunt in power-down lets the bench's live reference flow to VSS.
+     - medium
+     - A series transmission gate opens IREF in power-down and the mirror gates are pulled off.
+     - pdown at ff_hot with the reference live
+   * - DR-10
+     - EN falling while oscillating rings the crystal's current into weak clamps.
+     - medium
+     - Pin clamps of about 60 ohm at ss, 1.62 V, -40 C.
+     - make enfall at ss_cold and ff_hot
+   * - DR-11
+     - A squarer biased through a resistor from its own output settles its input at the output's
+       average, not at the trip point, and skews the duty.
+     - high
+     - The first inverter is biased from a matched shorted-inverter replica.
+     - duty prints the first-stage input DC against the replica's trip point
+   * - R2-1
+     - The qualifier's reset had no signal for VDDQ being good, so RELEASE could power up high.
+     - high
+     - xo_bias makes RSTN from EN and a delayed VDDQ sense; every qualifier flop resets on it.
+     - wake prints CLK, READY and RELEASE before release; qual_pdown ramps VDDQ with RSTN low
+   * - R2-2
+     - The XOUT step at enable can raise AMPOK, and a count started then releases CLK early.
+     - high
+     - Until release, the count is cleared whenever synchronised AMPOK is low.
+     - qualifier testbench; boot prints the swing at the first CLK edge (project row)
+   * - R2-3
+     - The amplitude loop closes a second time through XOUT's DC level and the detector's coupling.
+     - medium
+     - The detector's coupling corner sits near 0.7 MHz.
+     - not yet covered: the model's loop rows are listed in signoff/pending
+   * - R2-4
+     - XIN had no DC path and would swing below VSS.
+     - high
+     - 1 Mohm of res_high_po from XOUT to XIN biases XIN at XOUT's mean.
+     - boot and wake print XIN's lowest level
+   * - R2-5
+     - A servo margin taken at rest misses the regulated state, where the core carries a quarter of
+       its current.
+     - medium
+     - dcloop also holds VCTL at the regulated core current and reports the worst margin.
+     - dcloop, both ranges, at rest and held
+   * - R2-6
+     - READY from the switched rail floats in power-down and can pulse during the rail's rise.
+     - medium
+     - READY is RDYQ ANDed with RSTN in an always-on gate in xo_squarer.
+     - pdown prints READY's level; wake prints READY before release

@@ -1,0 +1,27 @@
+"""Waveform measurements for the godpierce_xo benches."""
+
+from .waveform import (
+    MeasurementError,
+    crossings,
+    cycle_swings,
+    duty_cycle,
+    envelope_drift,
+    farthest_from,
+    frequency,
+    fundamental,
+    interpolate_where,
+    read_wrdata,
+)
+
+__all__ = [
+    "MeasurementError",
+    "crossings",
+    "cycle_swings",
+    "duty_cycle",
+    "envelope_drift",
+    "farthest_from",
+    "frequency",
+    "fundamental",
+    "interpolate_where",
+    "read_wrdata",
+]
