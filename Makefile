@@ -48,7 +48,7 @@ signoff: build
 	  signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest qualifier-sim signoff
 
 clean:
 	rm -rf build

@@ -27,8 +27,10 @@ COARSE_AMPS = {"hi": [0.45e-3, 0.60e-3, 0.80e-3], "lo": [0.26e-3, 0.35e-3, 0.46e
 COARSE_CYCLES = {"hi": 400, "lo": 200}
 
 # fine steps around the coarse crossing, and the cycles each settles for
-# Steps that all lie on one side of R1 are moved by a window's width, at most twice.
-FINE_SHARES = [0.94, 1.0, 1.06]
+# The coarse steps end before the loop settles, so they place the crossing 6 to 10% high; the fine
+# window sits below it. Steps that all lie on one side of R1 are moved so that the new window ends
+# on the nearest step already run, at most twice.
+FINE_SHARES = [0.86, 0.92, 0.98]
 FINE_TRIES = 3
 SETTLE_CYCLES = {"hi": 900, "lo": 450}
 MEASURE_CYCLES = 40
@@ -198,9 +200,13 @@ def main():
             rneg = [step["rneg"] for step in steps]
             if min(rneg) <= crystal["r1"] <= max(rneg):
                 break
-            shift = FINE_SHARES[-1] - FINE_SHARES[0]
-            centre *= 1 - shift if max(rneg) < crystal["r1"] else 1 + shift
-            print(f"step {key}: drive steps missed R1 ({rneg}), moved to {centre * 1e3:.3f} mA", file=sys.stderr)
+            if max(rneg) < crystal["r1"]:
+                centre = amps[0] / FINE_SHARES[-1]
+            else:
+                centre = amps[-1] / FINE_SHARES[0]
+            missed = ", ".join(f"{value:.1f}" for value in rneg)
+            print(f"step {key}: drive steps missed R1 ({missed} ohm), moved to {centre * 1e3:.3f} mA",
+                  file=sys.stderr)
         for k, step in enumerate(steps):
             print(f"step {key} {k}: drive {step['amp'] * 1e3:.3f} mA, swing {step['swing']:.4f} Vpp, "
                   f"rneg {step['rneg']:.1f} ohm, xout min {step['xout_min']:.3f} V, "

@@ -32,3 +32,41 @@ bracket the crossing closely, so every step stays within the loop's range.
 With the motional arm in place, the EN step started the crystal, the squarer and the kit-cell
 qualifier began to switch, and 300 us of wake had not finished after 13 minutes. The motional arm
 carries no DC, so wake now keeps only the crystal's static part and measures the bias settling.
+
+## XOUT railed for 25 us after EN
+
+The servo's PI capacitor started from VSS and its 200 nA output slewed 12.5 pF slowly, so the core's
+full current held XOUT at VDD for about 25 us and wake read 164 us. The servo now precharges VGB
+and its PI capacitor to a diode replica of one core unit at full current while RSTN is still low
+after EN, and RSTN's delay grew from 1 us to 3 us to cover it. A slower tail then followed XIN,
+whose 2 Mohm bias from XOUT settled with a 40 us time constant and moved the gate through Cg. At
+1 Mohm wake reads 30 us (high range) and 53 us (low range) at tt.
+
+## Servo DC gain of 9
+
+Under drive at ss_cold, XOUT's mean fell 120 mV below its reference. With the proportional gain
+set by the zero resistor, the servo's DC gain is the proportional gain times the ratio of the OTA's
+output resistance to that 2 Mohm, which was about 9. The OTA's pair and mirror went from L = 2 and
+4 um to 8 um at half the tail current, with the sense ratio raised from 0.2 to 0.4 to keep the
+proportional gain. The DC gain is now 55 to 59 at the three corners, and the loop keeps 78 to 106
+degrees of margin.
+
+## d_cosim at the EN edge
+
+A run with the qualifier in d_cosim stopped at EN falling with a time-reversal error from Icarus,
+because ngspice rejected a time step after it had passed events to the logic. The enfall run needs
+no qualifier, so it holds RELEASE high from the bench. d_cosim also cannot run a second transient
+after a reset, so each d_cosim run is a deck of its own.
+
+## Loop blocks
+
+The follower's gate level fell by 30 to 90 mV with swing, because its bias diodes rectified the
+carrier current through the gate resistor; a 2 pF MIM now holds it. The OTA's input pair had 1 mV of
+headroom at tt until the replica's lower diode was made narrower, which raised the detector levels
+by 80 mV. The AMPOK buffer drew 102 nA in power-down at ff_hot from a minimum-length PMOS; its
+buffers moved to L = 0.5 um and its lvt stage got a header.
+
+## Squarer duty offset
+
+The first squarer read 49.1% at tt and 48.9% at ff_hot, because its second stage tripped 0.12 V
+above the first inverter. A narrower second-stage PMOS brought the nominal duty within 0.4% of 50%.
