@@ -36,7 +36,7 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ g
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 600u 0 2n
+tran 2n 450u 0 2n
 wrdata boot.dat v(xout) v(xin) v(clk) v(ampok)
 .endc
 .end

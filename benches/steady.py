@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 
@@ -24,15 +25,21 @@ from xodeck import CRYSTALS, common, cosim_qualifier, motional_arm, series_fs  #
 
 # motional current amplitudes of the coarse steps that locate the setpoint at any corner
 COARSE_AMPS = {"hi": [0.45e-3, 0.60e-3, 0.80e-3], "lo": [0.26e-3, 0.35e-3, 0.46e-3]}
-COARSE_CYCLES = {"hi": 400, "lo": 200}
+COARSE_CYCLES = {"hi": 250, "lo": 125}
 
 # fine steps around the coarse crossing, and the cycles each settles for
 # The coarse steps end before the loop settles, so they place the crossing 6 to 10% high; the fine
-# window sits below it. Steps that all lie on one side of R1 are moved so that the new window ends
-# on the nearest step already run, at most twice.
+# window sits below it. A window that misses R1 is followed by one between the nearest steps on
+# either side of it, at most twice. Each run starts from rest, so the same drive can land on either
+# side in two runs; such steps give a narrow window around their mean.
 FINE_SHARES = [0.86, 0.92, 0.98]
 FINE_TRIES = 3
-SETTLE_CYCLES = {"hi": 900, "lo": 450}
+FINE_SPACING = 1.07
+NARROW_SHARES = [0.97, 1.0, 1.03]
+
+# share of each drive step over which its amplitude ramps
+RAMP_SHARE = 0.4
+SETTLE_CYCLES = {"hi": 500, "lo": 350}
 MEASURE_CYCLES = 40
 SEEDED_CYCLES = 1100
 
@@ -54,9 +61,9 @@ def drive_deck(env, key, amps, cycles, tag):
     fs = series_fs(crystal)
     period = 1.0 / fs
     step = cycles * period
-    points = []
+    points = ["0", "0"]
     for k, amp in enumerate(amps):
-        points += [f"{k * step + (2e-6 if k else 0):.9g}", f"{amp:.6g}", f"{(k + 1) * step:.9g}", f"{amp:.6g}"]
+        points += [f"{(k + RAMP_SHARE) * step:.9g}", f"{amp:.6g}", f"{(k + 1) * step:.9g}", f"{amp:.6g}"]
     probes = []
     for k in range(len(amps)):
         end = (k + 1) * step
@@ -69,7 +76,8 @@ def drive_deck(env, key, amps, cycles, tag):
                      + [f"v({net})" for net in STATE_NETS if net not in ("xin", "xout")])
     return common(env, crystal, "drive") + f"""
 * motional arm replaced by its current, with 100 Mohm of source resistance
-* The amplitude steps over 2 us so the loop sees no jump.
+* Each step ramps over the first part of its time, as an envelope would, so the servo keeps up
+* with the core's class-C bias shift.
 BDRIVE XOUT DRV I = pwl(time, {', '.join(points)}) * sin({2 * math.pi * fs:.9g} * time)
 VDRIVE DRV XIN 0
 RDRIVE XOUT XIN 100meg
@@ -150,7 +158,7 @@ def seeded_deck(env, key, point):
     # C1 starts charged, so the arm rings at the regulated current from the start.
     return common(env, crystal, "seeded") + motional_arm(crystal, seed, 1e-9) + f"""
 XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
-{cosim_qualifier(env)}
+{cosim_qualifier(env, key)}
 .ic {initial}
 
 .control
@@ -182,49 +190,92 @@ def measure_seeded(folder, key, point):
     }
 
 
+def coarse_centre(steps, r1):
+    """Drive at which the coarse steps reach R1, extrapolated from the nearest two if they miss it."""
+    amps = [step["amp"] for step in steps]
+    rneg = [step["rneg"] for step in steps]
+    if min(rneg) <= r1 <= max(rneg):
+        return interpolate_where(amps, rneg, r1)
+    pair = slice(-2, None) if rneg[-1] > r1 else slice(0, 2)
+    (first_amp, second_amp), (first_rneg, second_rneg) = amps[pair], rneg[pair]
+    if first_rneg == second_rneg:
+        raise MeasurementError("coarse steps give equal negative resistance")
+    centre = first_amp + (r1 - first_rneg) * (second_amp - first_amp) / (second_rneg - first_rneg)
+    if centre <= 0:
+        raise MeasurementError(f"coarse steps extrapolate to a drive of {centre * 1e3:.3f} mA")
+    return centre
+
+
+def retry_window(tried, r1):
+    """Drive steps for the next fine run, from every (drive, rneg) tried so far."""
+    above = [amp for amp, rneg in tried if rneg > r1]
+    below = [amp for amp, rneg in tried if rneg < r1]
+    if above and below:
+        start, end = max(above), min(below)
+        if end > start * FINE_SPACING:
+            return [start, (start + end) / 2, end]
+        centre = (start + end) / 2
+        return [share * centre for share in NARROW_SHARES]
+    if above:
+        start = max(above)
+        return [start, start * FINE_SPACING, start * FINE_SPACING ** 2]
+    end = min(below)
+    return [end / FINE_SPACING ** 2, end / FINE_SPACING, end]
+
+
+def run_range(env, key):
+    """Coarse and fine drive steps, the regulated point, then the seeded run, for one range."""
+    crystal = CRYSTALS[key]
+    folder = Path(env["SIGNOFF_DIR"])
+    results, notes = {}, []
+    amps, cycles = COARSE_AMPS[key], COARSE_CYCLES[key]
+    figures = run_deck(drive_deck(env, key, amps, cycles, "coarse"), folder, f"coarse_{key}")
+    coarse = measure_drive(folder, key, amps, cycles, "coarse", figures)
+    centre = coarse_centre(coarse, crystal["r1"])
+    if not min(step["rneg"] for step in coarse) <= crystal["r1"] <= max(step["rneg"] for step in coarse):
+        notes.append(f"step {key}: coarse steps missed R1, extrapolated to {centre * 1e3:.3f} mA")
+
+    cycles = SETTLE_CYCLES[key]
+    amps = [share * centre for share in FINE_SHARES]
+    tried = []
+    for attempt in range(FINE_TRIES):
+        figures = run_deck(drive_deck(env, key, amps, cycles, "drive"), folder, f"drive_{key}")
+        steps = measure_drive(folder, key, amps, cycles, "drive", figures)
+        rneg = [step["rneg"] for step in steps]
+        if min(rneg) <= crystal["r1"] <= max(rneg):
+            break
+        tried += [(step["amp"], step["rneg"]) for step in steps]
+        amps = retry_window(tried, crystal["r1"])
+        missed = ", ".join(f"{value:.1f}" for value in rneg)
+        moved = ", ".join(f"{amp * 1e3:.3f}" for amp in amps)
+        notes.append(f"step {key}: drive steps missed R1 ({missed} ohm), moved to {moved} mA")
+    for k, step in enumerate(steps):
+        notes.append(f"step {key} {k}: drive {step['amp'] * 1e3:.3f} mA, swing {step['swing']:.4f} Vpp, "
+                     f"rneg {step['rneg']:.1f} ohm, xout min {step['xout_min']:.3f} V, "
+                     f"vds - vdsat {step['core_margin']:.3f} V")
+    point = regulated_point(steps, crystal["r1"])
+    results[f"swing_{key}_vpp"] = point["swing"]
+    results[f"duty_drive_{key}_pct"] = point["duty"]
+    results[f"idd_drive_{key}_ua"] = 1e6 * point["idd"]
+    results[f"xout_min_{key}_v"] = min(step["xout_min"] for step in steps)
+    results[f"core_margin_{key}_v"] = min(step["core_margin"] for step in steps)
+
+    run_deck(seeded_deck(env, key, point), folder, f"seeded_{key}")
+    results.update(measure_seeded(folder, key, point))
+    return results, notes
+
+
 def main():
     env = signoff_environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    results = {}
-    for key, crystal in CRYSTALS.items():
-        amps, cycles = COARSE_AMPS[key], COARSE_CYCLES[key]
-        figures = run_deck(drive_deck(env, key, amps, cycles, "coarse"), folder, f"coarse_{key}")
-        coarse = measure_drive(folder, key, amps, cycles, "coarse", figures)
-        centre = interpolate_where([step["amp"] for step in coarse], [step["rneg"] for step in coarse], crystal["r1"])
-
-        cycles = SETTLE_CYCLES[key]
-        for attempt in range(FINE_TRIES):
-            amps = [share * centre for share in FINE_SHARES]
-            figures = run_deck(drive_deck(env, key, amps, cycles, "drive"), folder, f"drive_{key}")
-            steps = measure_drive(folder, key, amps, cycles, "drive", figures)
-            rneg = [step["rneg"] for step in steps]
-            if min(rneg) <= crystal["r1"] <= max(rneg):
-                break
-            if max(rneg) < crystal["r1"]:
-                centre = amps[0] / FINE_SHARES[-1]
-            else:
-                centre = amps[-1] / FINE_SHARES[0]
-            missed = ", ".join(f"{value:.1f}" for value in rneg)
-            print(f"step {key}: drive steps missed R1 ({missed} ohm), moved to {centre * 1e3:.3f} mA",
-                  file=sys.stderr)
-        for k, step in enumerate(steps):
-            print(f"step {key} {k}: drive {step['amp'] * 1e3:.3f} mA, swing {step['swing']:.4f} Vpp, "
-                  f"rneg {step['rneg']:.1f} ohm, xout min {step['xout_min']:.3f} V, "
-                  f"vds - vdsat {step['core_margin']:.3f} V", file=sys.stderr)
-        point = regulated_point(steps, crystal["r1"])
-        results[f"swing_{key}_vpp"] = point["swing"]
-        results[f"duty_drive_{key}_pct"] = point["duty"]
-        results[f"xout_min_{key}_v"] = min(step["xout_min"] for step in steps)
-        results[f"core_margin_{key}_v"] = min(step["core_margin"] for step in steps)
-        if key == "hi":
-            results["idd_drive_hi_ua"] = 1e6 * point["idd"]
-
-        run_deck(seeded_deck(env, key, point), folder, f"seeded_{key}")
-        seeded = measure_seeded(folder, key, point)
-        results.update(seeded)
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    # The two ranges share nothing, so they run side by side, one ngspice thread each.
+    with ThreadPoolExecutor(max_workers=len(CRYSTALS)) as pool:
+        outcomes = list(pool.map(lambda key: run_range(env, key), CRYSTALS))
+    for results, notes in outcomes:
+        for note in notes:
+            print(note, file=sys.stderr)
+    for results, notes in outcomes:
+        for name, value in results.items():
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -61,17 +61,17 @@ VSEED M5 XOUT pwl(0 {seed:.6g} {release:.6g} {seed:.6g} {release + 10e-9:.6g} 0)
 """
 
 
-def cosim_qualifier(env):
-    """The d_cosim qualifier include, pointed at the Icarus image for plain ngspice."""
+def cosim_qualifier(env, key):
+    """The d_cosim qualifier include, pointed at the Icarus image through a link of its own for each range."""
     text = (ROOT / "benches/include/qualifier_cosim.inc").read_text()
     image = ROOT / "build/xo_qualifier.vvp"
     if not image.is_file():
         raise MeasurementError(f"{image} is missing; run make build")
     # ngspice lowercases the d_cosim path, so it is given as a lowercase link in the run folder.
-    link = Path(env["SIGNOFF_DIR"]) / "qualifier.vvp"
+    link = Path(env["SIGNOFF_DIR"]) / f"qualifier_{key}.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(image)
-    return text.replace("$ROOT/build/xo_qualifier.vvp", "qualifier.vvp")
+    return text.replace("$ROOT/build/xo_qualifier.vvp", link.name)
 
 

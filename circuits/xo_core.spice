@@ -72,6 +72,11 @@ XML1 SL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XML2 SL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML3 SL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* current floor, 0.33 uA into PG (5 uA of core current in the high range)
+* An over-driven loop takes VCTL to its lower rail. Without a floor the PMOS sources then stop,
+* nothing holds XOUT up, and the core's troughs enter triode.
+XFL PG NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * mirror IC down to an NMOS diode and back up into PG
 XPB NC PA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNC NC NC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -35,7 +35,7 @@ XM2 VGB VR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 VGB D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PI network: 2 Mohm and 12.5 pF, zero near 6 kHz
+* PI network: 2 Mohm and 6 pF, zero near 13 kHz
 XRZ1 VGB RZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRZ2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRZ3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po w=0.35 l=268
@@ -44,11 +44,11 @@ XRZ5 RZ4 RZ5 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRZ6 RZ5 RZ6 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRZ7 RZ6 RZ7 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRZ8 RZ7 Z VSS sky130_fd_pr__res_high_po w=0.35 l=268
-XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 
 * precharge while RSTN is still low after EN
 * VGB and the PI capacitor start at the gate voltage of one core unit at its full 6 uA, so XOUT
-* does not rail while the 200 nA amplifier slews 12.5 pF.
+* does not rail while the 120 nA amplifier slews 6 pF.
 XPN1 PRE ENL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPN2 PRE RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPP1 PRE ENL PP1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -36,11 +36,18 @@ XI1N A1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.
 XI1P A1 G VH VH sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XI1D A1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* second stage
-* Its trip point sits within 50 mV of the first inverter's at every corner. Raising it by 0.1 V
-* lowered the CLK duty by about 1 % in the duty bench.
-XI2N A2 A1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2P A2 A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* second stage, Schmitt trigger
+* With the crystal at rest G sits at the trip point and drifts through it in microseconds.
+* Hysteresis of 0.1 to 0.2 V at A1 (a few mV at G) turns that drift into whole CKRAW edges,
+* because a slow CKRAW edge leaves the qualifier's flops transparent and corrupts the count.
+* L = 1 um, so the centre tracks the L = 2 um replica within 60 mV at every corner
+XI2N1 S2N A1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XI2N2 A2 A1 S2N VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XI2P1 S2P A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2P2 A2 A1 S2P VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feedback pair sets the hysteresis
+XI2NF S2N A2 VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2PF S2P A2 VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * third stage drives CKRAW and the clock gate
 * No wire loads in this cell. The benches load CKRAW with 10 fF and CLK with 50 fF.

@@ -21,20 +21,22 @@ and were checked here on the circuits as built.
      - high
      - XIN is coupled into the gates through Cg, the gates are biased through Rg from VGB, and
        xo_servo holds XOUT's mean at 0.47 VDD with a PI amplifier.
-     - steady prints XOUT's lowest level at every drive step (project row xout_min); dcloop
+     - steady prints XOUT's lowest level and the core's VDS - VDSAT at every drive step (project
+       rows core_headroom_hi and core_headroom_lo, at least 0.15 V); dcloop
    * - DR-2
      - A PMOS-input OTA has no input range at ss, -40 C, 1.62 V, where the pfet's threshold is
        near 1.18 V. The loop would stay at full current.
      - high
      - The input pair type and the detector levels are chosen together against the headroom rule.
-     - ota_headroom at every corner, printing the tail's VDS and current, the gain and the output pole
+     - ota_headroom at every corner, printing the tail's VDS and current, the gain and the output
+       pole (project rows ota_headroom_regulated and ota_headroom_top)
    * - DR-3
      - A subthreshold follower gives VPK - VREP = n UT ln I0(x), not the amplitude, so a drop sized
        for the amplitude regulates above 1.2 Vpp.
      - high
      - Follower and replica in an isolated p-well with bulk tied to source; the drop is sized from
        the detector's own transfer.
-     - peak_transfer at 0.3, 0.45 and 0.6 V amplitude; swing rows
+     - peak_transfer at 0.3, 0.45 and 0.6 V amplitude (project row detector_setpoint); swing rows
    * - DR-4
      - Trapezoidal integration shifts an oscillator's frequency by -(w h)^2/12, and Gear damps more
        than the crystal loses.
@@ -46,22 +48,24 @@ and were checked here on the circuits as built.
        offsets set the duty.
      - high
      - AMPOK from xo_ota; the qualifier counts only while synchronised AMPOK is high.
-     - qualifier testbench; boot prints the swing at the first CLK edge
+     - qualifier testbench; boot prints the swing at the first CLK edge (project row release_swing)
    * - DR-6
      - A boot run that ends at release reads a swing that is still growing.
      - medium
-     - boot runs until the envelope moves less than 1% over 500 cycles.
+     - boot runs 450 us and fails unless the envelope moves less than 1% over its last 500 cycles.
      - boot at tt
    * - DR-7
      - Poles at three times the amplitude loop's crossover leave 55 to 59 degrees.
      - medium
      - OTA pole at six times and detector pole at ten times the highest crossover.
-     - model rows loop_hi and loop_lo (not built yet, listed in signoff/pending)
+     - project rows ota_pole and detector_pole at every corner; the model rows loop_hi and loop_lo
+       are not built yet and are listed in signoff/pending
    * - DR-8
      - CI time: five settled amplitudes per range and two seeded runs exceed 30 minutes.
      - medium
-     - steady uses three amplitudes, each started from the last one's state.
-     - CI prints its wall time
+     - steady uses three amplitudes, each started from the last one's state, after three short
+       steps that locate the setpoint; the two ranges run side by side.
+     - CI prints its wall time; the datasheet records the timings of steady and boot
    * - DR-9
      - An IREF shunt in power-down lets the bench's live reference flow to VSS.
      - medium
@@ -71,33 +75,39 @@ and were checked here on the circuits as built.
      - EN falling while oscillating rings the crystal's current into weak clamps.
      - medium
      - Pin clamps of about 60 ohm at ss, 1.62 V, -40 C.
-     - make enfall at ss_cold and ff_hot
+     - make enfall at ss_cold and ff_hot, recorded in the datasheet
    * - DR-11
      - A squarer biased through a resistor from its own output settles its input at the output's
        average, not at the trip point, and skews the duty.
      - high
      - The first inverter is biased from a matched shorted-inverter replica.
-     - duty prints the first-stage input DC against the replica's trip point
+     - duty prints the first-stage input DC against the replica's trip point (project row
+       squarer_bias)
    * - R2-1
      - The qualifier's reset had no signal for VDDQ being good, so RELEASE could power up high.
      - high
      - xo_bias makes RSTN from EN and a delayed VDDQ sense; every qualifier flop resets on it.
-     - wake prints CLK, READY and RELEASE before release; qual_pdown ramps VDDQ with RSTN low
+       The squarer's second stage is a Schmitt trigger, so CKRAW has whole edges while the crystal
+       is at rest and the reset's release cannot corrupt the counter.
+     - wake prints CLK and READY from EN (project rows clk_quiet_wake, ready_quiet_wake);
+       qual_power ramps VDDQ with RSTN low (project row release_on_ramp)
    * - R2-2
      - The XOUT step at enable can raise AMPOK, and a count started then releases CLK early.
      - high
      - Until release, the count is cleared whenever synchronised AMPOK is low.
-     - qualifier testbench; boot prints the swing at the first CLK edge (project row)
+     - qualifier testbench; boot prints the swing at the first CLK edge (project row
+       release_swing); the boot run at tt shows AMPOK pulsing twice at EN and the count ignoring it
    * - R2-3
      - The amplitude loop closes a second time through XOUT's DC level and the detector's coupling.
      - medium
      - The detector's coupling corner sits near 0.7 MHz.
-     - not yet covered: the model's loop rows are listed in signoff/pending
+     - project row detector_coupling (0.5 to 1 MHz); the joint linearisation of both loops waits
+       for the model, listed in signoff/pending
    * - R2-4
      - XIN had no DC path and would swing below VSS.
      - high
      - 1 Mohm of res_high_po from XOUT to XIN biases XIN at XOUT's mean.
-     - boot and wake print XIN's lowest level
+     - boot prints XIN's lowest level after release (project row xin_floor)
    * - R2-5
      - A servo margin taken at rest misses the regulated state, where the core carries a quarter of
        its current.
@@ -108,4 +118,4 @@ and were checked here on the circuits as built.
      - READY from the switched rail floats in power-down and can pulse during the rail's rise.
      - medium
      - READY is RDYQ ANDed with RSTN in an always-on gate in xo_squarer.
-     - pdown prints READY's level; wake prints READY before release
+     - pdown prints READY's level (project row ready_quiet_pdown); wake prints READY from EN

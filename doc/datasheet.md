@@ -23,12 +23,12 @@ No block is drawn yet, and the runs that made the figures are named beside them.
 | Block | Ports | Function |
 |---|---|---|
 | xo_bias | VDD VSS IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN | IREF transmission gate and a five-unit NMOS diode (NB, 2 uA a unit), EN and RANGE buffers, PMOS header and clamp of the logic rail VDDQ, and RSTN, which is low while EN is low and for 3 us after VDDQ has risen |
-| xo_core | VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL | 15 NMOS units of W/L 4/0.5 on one gate node, 3 pF gate coupling, 1 Mohm gate bias from VGB, PMOS sources of 15 units (11 in the low range), current control from VCTL capped at 6 uA a unit, 1 Mohm XIN bias, pin clamps |
+| xo_core | VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL | 15 NMOS units of W/L 4/0.5 on one gate node, 3 pF gate coupling, 1 Mohm gate bias from VGB, PMOS sources of 15 units (11 in the low range), current control from VCTL between a floor of 0.33 uA and a cap of 6 uA a unit, 1 Mohm XIN bias, pin clamps |
 | xo_servo | VDD VSS XOUT NB ENH ENL RSTN VGB | PI amplifier that holds XOUT's mean at 0.47 VDD through VGB; precharges VGB to a one-unit replica while RSTN is low |
 | xo_capbank | VSS XIN XOUT RNGL | 14 pF fixed and 6 pF switched MIM on each pin |
 | xo_peak | VDD VSS XOUT NB ENH ENL VPK VREF | AC-coupled source-follower peak detector and its replica, body tied to source, setpoint drop in res_high_po |
 | xo_ota | VDD VSS VPK VREF NB ENH ENL VCTL AMPOK | NMOS-input OTA with a resistive load and a 3 pF output pole; AMPOK when VCTL leaves its full-gain rail |
-| xo_squarer | VDD VSS XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY | AC-coupled first inverter biased from a shorted-inverter replica, two stages to CKRAW, CLK = RELEASE and RSTN, READY = RDYQ and RSTN |
+| xo_squarer | VDD VSS XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY | AC-coupled first inverter biased from a shorted-inverter replica, a Schmitt stage and an inverter to CKRAW, CLK = RELEASE and RSTN, READY = RDYQ and RSTN |
 | xo_qualifier | VDDQ VSS CKRAW RSTN AMPOK RELEASE RDYQ | SystemVerilog, 47 kit cells on VDDQ: reset and AMPOK synchronisers, a 10-bit count of CKRAW edges that is cleared while AMPOK is low, release on a falling edge, counter clock gated after release |
 
 The port lists differ from the plan in four places, each for a finding of the second review. xo_bias
@@ -47,7 +47,7 @@ quarter. AMPOK rises when VCTL leaves its rail, and the qualifier counts 1024 ri
 while it stays high, then releases CLK on a falling edge.
 
 The servo is a PI amplifier. Its proportional path is scaled by a resistive divider on the sense
-input, and its integral path comes from a 2 Mohm and 12.5 pF network on VGB. The XOUT node has a
+input, and its integral path comes from a 2 Mohm and 6 pF network on VGB. The XOUT node has a
 plant gain near 5 at 40 kHz because the gate's capacitive coupling to XIN and XOUT closes an inner
 loop, so the servo crosses over at 40 to 70 kHz, well above the amplitude loop.
 

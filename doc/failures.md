@@ -70,3 +70,55 @@ buffers moved to L = 0.5 um and its lvt stage got a header.
 
 The first squarer read 49.1% at tt and 48.9% at ff_hot, because its second stage tripped 0.12 V
 above the first inverter. A narrower second-stage PMOS brought the nominal duty within 0.4% of 50%.
+
+## Boot seed a thousand times too small
+
+The first boot deck put 50 mV on C1, taking the motional arm's admittance as w C1 in mS where it is
+1.13 uS. The arm rang at 57 nA instead of 57 uA, so the oscillation grew from noise and CLK was not
+released within 600 us. The seed is now 50 V, which rings at 57 uA through sqrt(L1/C1) = 884 kohm.
+The steady and enfall benches compute their seeds from the drive current and were right.
+
+## Drive steps that stepped over the crossing
+
+Short coarse steps end before the loop settles, so they placed R1's crossing 6 to 10% high and the
+first fine steps missed it at every corner. A retry that moved the window by its own width then
+jumped over the steep crossing at ss_cold. The fine window now sits below the coarse estimate, and a
+retry ends the new window on the nearest step already run.
+
+## steady past its time limit
+
+With three corners and other runs sharing the machine, steady passed its 30 minutes. The two ranges
+now run side by side inside the bench, the drive steps settle for 500 (high) and 250 (low) cycles,
+where the loop settles in about 300, and the bench is allowed 60 minutes.
+
+## RELEASE set by a slow CKRAW edge at enable
+
+The wake run with the kit-cell qualifier raised RELEASE, CLK and READY about 14 us after EN with the
+crystal at rest. At rest the squarer's input sits at its own trip point and drifts through it in
+microseconds, so CKRAW rose in about 20 ns. The synchroniser released the counter's reset on that
+edge, and the count_done flop, clocked by the same slow edge, came out of reset set. The counter's
+AMPOK clear could not help, because no count had been made. The squarer's second stage is now a
+Schmitt trigger with 0.1 to 0.2 V of hysteresis at its input, which turns the drift into whole
+edges, and wake reads CLK and READY below 0.1 mV at tt.
+
+## Core headroom lost on the top drive steps
+
+Steady read the core's VDS - VDSAT at 0.05 to 0.12 V on its highest drive steps, against the
+project's 0.15 V, and at ss_cold the seeded high range lost 5% of its swing over the hold. An
+abrupt drive step over-drove the loop, VCTL went to its lower rail and the PMOS sources stopped, so
+nothing held XOUT up and its mean recovered only at the servo's slow integral rate. Three changes
+fixed it. A 0.33 uA floor in xo_core keeps the sources at 5 uA of core current in the high range,
+each drive step ramps over its first 40%, and the PI capacitor went from 12.5 to 6 pF, which moves
+the zero from 6 to 13 kHz and lets the 120 nA amplifier slew it faster. The steady runs at tt and
+ff_hot then read 0.20 to 0.30 V of margin and hold within 0.2%.
+
+## Drive windows that missed R1 at ss_cold
+
+At ss_cold the low range's negative resistance fell from 260 to 85 ohm over a 14% rise in drive,
+and the crossing lay just above the top fine step. The retry moved the window up, where the same
+0.424 mA step, now the first of its run and ramped from rest, read below R1, and the next retry
+moved back to the first window. All three runs missed and steady stopped. A retry window now
+spans the nearest steps on either side of R1 over every run so far, a drive read on both sides
+gives a narrow window around it, and the low range's steps settle for 350 cycles instead of 250.
+Coarse steps that all lie on one side of R1 are extrapolated instead of failing. The steady run at
+ss_cold then met every row on its first retry.
