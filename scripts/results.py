@@ -37,7 +37,7 @@ def main():
     for row in sorted(rows):
         cells = []
         for corner in CORNERS:
-            values = [value for where, found in rows[row].items() if where.split("_sample")[0] == corner
+            values = [value for where, found in rows[row].items() if where.split(" sample")[0] == corner
                       for value in found]
             if not values:
                 cells.append("")

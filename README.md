@@ -31,11 +31,24 @@ SystemVerilog qualifier releases CLK after 1024 cycles at full swing.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with
-the kit's models. The run named with each figure made it; `signoff run` repeats them all in CI.
+the kit's models at tt, ss_cold and ff_hot. Each comes from the bench named beside it, in the
+`signoff run signoff/godpierce_xo.toml` that `.ci/run` makes on these circuits. `doc/results.md`,
+written from that run by `scripts/results.py`, gives every row at every corner.
 
-RESULTS_TABLE
+| Figure | Worst over the corners | Limit | Run |
+|---|---|---|---|
+| Negative resistance at full gain, 10 / 5 MHz | 537 / 1158 ohm (ss_cold) | at least 160 / 320 ohm | rneg |
+| Regulated XOUT swing, 10 / 5 MHz | 0.857 / 0.861 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
+| Released CLK above fs, 10 / 5 MHz | 625 to 721 / 330 to 385 ppm | 0 to 2250 / 1714 ppm | steady |
+| Supply current, high range, CLK running | 72.6 uA (tt) | at most 500 uA | steady |
+| CLK duty cycle, 30 mismatch samples | 48.3% (tt, sample 27) | 45 to 55% | duty |
+| Swing after boot from a seeded start, release at 309 us | 0.865 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
+| XOUT servo phase margin | 76.7 deg (ss_cold) | at least 60 deg | dcloop |
+| Wake, EN to settled bias | 88.4 us (tt) | at most 100 us | wake |
+| Power-down current | 10.8 nA (ff_hot) | at most 200 nA | pdown |
 
-Rows not yet built, and why, are listed in `signoff/pending`, which CI prints.
+The start-up rows, the first figure of the specification, wait for the model and are not measured
+yet. Rows not yet built, and why, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 

@@ -51,4 +51,36 @@ input, and its integral path comes from a 2 Mohm and 6 pF network on VGB. The XO
 plant gain near 5 at 40 kHz because the gate's capacitive coupling to XIN and XOUT closes an inner
 loop, so the servo crosses over at 40 to 70 kHz, well above the amplitude loop.
 
-RESULTS
+## Results
+
+All figures are from the schematic. The rows of the specification come from the `signoff run
+signoff/godpierce_xo.toml` that `.ci/run` makes on these circuits, and `doc/results.md` gives each
+row at each corner. The README's table holds the worst of each.
+
+![XOUT swing from EN, high range at tt, from the boot bench](boot_hi_tt.png)
+
+![Negative resistance against swing with the loop closed, from the steady drive steps](rneg_swing.png)
+
+Boot at tt (high range, crystal seeded at 50 V on C1) releases CLK 309 us after EN with XOUT at
+0.863 Vpp, and settles at 0.865 Vpp. AMPOK rose three times in the run, and CLK was released only
+once XOUT had reached 0.863 Vpp. XIN's lowest level after release is 0.38 V.
+
+The core's headroom on the steady drive steps is 0.151 V at ss_cold in the high range, against the
+project's 0.15 V. It is least on the lowest step, where the loop has not yet cut the core current.
+
+### EN falling while oscillating
+
+`make enfall` runs the whole circuit at its regulated swing with RELEASE held high and drops EN.
+These figures are from that run on these circuits, schematic.
+
+| Corner | Range | Swing before EN falls | Lowest XIN | Lowest XOUT | CLK 50 ns after EN falls |
+|---|---|---|---|---|---|
+| ss_cold | high | 0.855 Vpp | -52 mV | -52 mV | low |
+| ss_cold | low | 0.858 Vpp | -31 mV | -31 mV | low |
+| ff_hot | high | 0.867 Vpp | -57 mV | -57 mV | low |
+| ff_hot | low | 0.881 Vpp | -34 mV | -34 mV | low |
+
+### Run times
+
+Each `signoff sim` of steady took about 18 minutes a corner with the three corners side by side on
+8 cores, and boot took about 17 minutes at tt. The steady bench is allowed 60 minutes and boot 60.

@@ -122,3 +122,10 @@ spans the nearest steps on either side of R1 over every run so far, a drive read
 gives a narrow window around it, and the low range's steps settle for 350 cycles instead of 250.
 Coarse steps that all lie on one side of R1 are extrapolated instead of failing. The steady run at
 ss_cold then met every row on its first retry.
+
+## Planted slip that stayed under its limit
+
+The planted fault that draws the ENH buffer's PMOS at 0.15 um was meant to fail ipd. In the whole
+signoff run its 4 um device added about 146 nA at ff_hot, so pdown read 157 nA against the 200 nA
+limit and the fault was not caught. It stays in as a listed miss in signoff/pending. A second
+planted slip draws the 8 um VDDQ header at 0.15 um, which reads 300 nA in pdown at ff_hot.
