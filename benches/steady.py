@@ -190,11 +190,17 @@ def measure_seeded(folder, key, point):
     }
 
 
+def brackets(steps, r1):
+    """True when R1 lies within the steps' negative resistances."""
+    rneg = [step["rneg"] for step in steps]
+    return min(rneg) <= r1 <= max(rneg)
+
+
 def coarse_centre(steps, r1):
     """Drive at which the coarse steps reach R1, extrapolated from the nearest two if they miss it."""
     amps = [step["amp"] for step in steps]
     rneg = [step["rneg"] for step in steps]
-    if min(rneg) <= r1 <= max(rneg):
+    if brackets(steps, r1):
         return interpolate_where(amps, rneg, r1)
     pair = slice(-2, None) if rneg[-1] > r1 else slice(0, 2)
     (first_amp, second_amp), (first_rneg, second_rneg) = amps[pair], rneg[pair]
@@ -232,7 +238,7 @@ def run_range(env, key):
     figures = run_deck(drive_deck(env, key, amps, cycles, "coarse"), folder, f"coarse_{key}")
     coarse = measure_drive(folder, key, amps, cycles, "coarse", figures)
     centre = coarse_centre(coarse, crystal["r1"])
-    if not min(step["rneg"] for step in coarse) <= crystal["r1"] <= max(step["rneg"] for step in coarse):
+    if not brackets(coarse, crystal["r1"]):
         notes.append(f"step {key}: coarse steps missed R1, extrapolated to {centre * 1e3:.3f} mA")
 
     cycles = SETTLE_CYCLES[key]
@@ -241,14 +247,15 @@ def run_range(env, key):
     for attempt in range(FINE_TRIES):
         figures = run_deck(drive_deck(env, key, amps, cycles, "drive"), folder, f"drive_{key}")
         steps = measure_drive(folder, key, amps, cycles, "drive", figures)
-        rneg = [step["rneg"] for step in steps]
-        if min(rneg) <= crystal["r1"] <= max(rneg):
+        if brackets(steps, crystal["r1"]):
             break
         tried += [(step["amp"], step["rneg"]) for step in steps]
         amps = retry_window(tried, crystal["r1"])
-        missed = ", ".join(f"{value:.1f}" for value in rneg)
+        missed = ", ".join(f"{step['rneg']:.1f}" for step in steps)
         moved = ", ".join(f"{amp * 1e3:.3f}" for amp in amps)
         notes.append(f"step {key}: drive steps missed R1 ({missed} ohm), moved to {moved} mA")
+    else:
+        raise MeasurementError(f"range {key}: {FINE_TRIES} windows of drive steps missed R1")
     for k, step in enumerate(steps):
         notes.append(f"step {key} {k}: drive {step['amp'] * 1e3:.3f} mA, swing {step['swing']:.4f} Vpp, "
                      f"rneg {step['rneg']:.1f} ohm, xout min {step['xout_min']:.3f} V, "

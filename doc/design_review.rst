@@ -74,7 +74,8 @@ and were checked here on the circuits as built.
    * - DR-10
      - EN falling while oscillating rings the crystal's current into weak clamps.
      - medium
-     - Pin clamps of about 60 ohm at ss, 1.62 V, -40 C.
+     - Pin clamps of W = 10 um in xo_core hold both pins within 57 mV of VSS when EN falls
+       (make enfall, schematic).
      - make enfall at ss_cold and ff_hot, recorded in the datasheet
    * - DR-11
      - A squarer biased through a resistor from its own output settles its input at the output's
@@ -100,7 +101,8 @@ and were checked here on the circuits as built.
    * - R2-3
      - The amplitude loop closes a second time through XOUT's DC level and the detector's coupling.
      - medium
-     - The detector's coupling corner sits near 0.7 MHz.
+     - The detector's coupling corner sits at 0.57 to 0.88 MHz over the corners (peak_transfer,
+       schematic).
      - project row detector_coupling (0.5 to 1 MHz); the joint linearisation of both loops waits
        for the model, listed in signoff/pending
    * - R2-4

@@ -8,8 +8,8 @@ is start-up: from EN to a qualified clock within ten motional time constants. A 
 A single NMOS in 15 units amplifies, with PMOS current sources as its load. XIN is coupled into the
 NMOS gates through a MIM capacitor, and a PI servo biases the gates so that XOUT's mean sits at
 0.47 VDD whatever the swing. An amplitude loop (a source-follower peak detector and a
-five-transistor OTA) lets the core start at full current, about 13 times the crystal's loss, and
-then cuts the current to hold the swing near 0.85 Vpp. A self-biased squarer takes XIN, and a small
+five-transistor OTA) lets the core start at full current, 13 to 17 times the crystal's loss in
+the rneg bench (schematic), and then cuts the current to hold the swing near 0.85 Vpp. A self-biased squarer takes XIN, and a small
 SystemVerilog qualifier releases CLK after 1024 cycles at full swing.
 
 ```

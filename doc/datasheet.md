@@ -41,15 +41,16 @@ With EN low, the IREF gate is open and NB is pulled to VSS, the pin clamps hold 
 VCTL sits at its full-gain rail, VDDQ is clamped and RSTN, CLK and READY are low. When EN rises the
 bias and VDDQ come up, and for the 3 us that RSTN stays low the servo holds VGB at the gate voltage
 of one core unit at full current, so XOUT starts near its working level. The core then starts at
-full current, which gives a negative resistance of about 13 R1. As XOUT's swing nears 0.85 Vpp
-the detector's VPK reaches VREF, the OTA pulls VCTL down and the core's current falls to about a
-quarter. AMPOK rises when VCTL leaves its rail, and the qualifier counts 1024 rising edges of CKRAW
+full current, which gives a negative resistance of 13 to 17 times R1 (rneg, schematic, three
+corners). As XOUT's swing nears 0.85 Vpp
+the detector's VPK reaches VREF, the OTA pulls VCTL down and the core's current falls until the
+swing holds. AMPOK rises when VCTL leaves its rail, and the qualifier counts 1024 rising edges of CKRAW
 while it stays high, then releases CLK on a falling edge.
 
 The servo is a PI amplifier. Its proportional path is scaled by a resistive divider on the sense
-input, and its integral path comes from a 2 Mohm and 6 pF network on VGB. The XOUT node has a
-plant gain near 5 at 40 kHz because the gate's capacitive coupling to XIN and XOUT closes an inner
-loop, so the servo crosses over at 40 to 70 kHz, well above the amplitude loop.
+input, and its integral path comes from a 2 Mohm and 6 pF network on VGB. The gate's capacitive
+coupling to XIN and XOUT closes an inner loop that raises the XOUT node's gain at tens of kHz, so
+the servo crosses over at 44 to 63 kHz (dcloop at tt, schematic), well above the amplitude loop.
 
 ## Results
 
