@@ -97,7 +97,7 @@ and were checked here on the circuits as built.
      - high
      - Until release, the count is cleared whenever synchronised AMPOK is low.
      - qualifier testbench; boot prints the swing at the first CLK edge (project row
-       release_swing); the boot run at tt shows AMPOK pulsing twice at EN and the count ignoring it
+       release_swing); boot at tt saw AMPOK rise three times and released CLK at 0.863 Vpp
    * - R2-3
      - The amplitude loop closes a second time through XOUT's DC level and the detector's coupling.
      - medium
