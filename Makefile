@@ -1,14 +1,24 @@
 # godpierce_xo
 CONFIG := signoff/godpierce_xo.toml
 SIM := signoff sim $(CONFIG)
-BENCHES := rneg steady duty wake dcloop pdown boot
+BENCHES := rneg steady duty wake dcloop pdown boot enpulse
 PYTHON ?= python3
 
-.PHONY: all build test pytest signoff $(BENCHES) enfall qualifier qualifier-sim clean
+.PHONY: all build layout test pytest signoff $(BENCHES) enfall qualifier qualifier-sim clean
 
 all: build
 
-build: qualifier
+build: qualifier layout
+
+# drawn blocks: each Magic script writes its GDS into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := xo_core xo_peak
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $<
 
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -35,8 +45,8 @@ $(BENCHES): build
 
 # EN falling while oscillating, at the two far corners, recorded in doc/
 enfall: build
-	$(SIM) enfall --corner ss_cold
-	$(SIM) enfall --corner ff_hot
+	signoff sim records/records.toml enfall --corner ss_cold
+	signoff sim records/records.toml enfall --corner ff_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -19,11 +19,11 @@ XX XIN XOUT crystal r1={r1} l1={l1} c1={c1} c0={c0}
 * The core's supply runs through VCORE so its current can be set for the regulated case.
 XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
 VCORE VDD VDDC 0
-XCORE VDDC 0 XIN XOUT NB VCTLC VGBC RNGH ENH ENL xo_core
-XSERVO VDD 0 XOUT NB ENH ENL RSTN VGBS xo_servo
+XCORE VDDC 0 XIN XOUT NB VCTLC VGBC RNGH ENH ENL PRE xo_core
+XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN VGBS PRE PREB xo_servo
 XBANK 0 XIN XOUT RNGL xo_capbank
-XPEAK VDD 0 XOUT NB ENH ENL VPK VREF xo_peak
-XOTA VDD 0 VPK VREF NB ENH ENL VCTLO AMPOK xo_ota
+XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
+XOTA VDD 0 VPK VREF NB ENH ENL RSTN VCTLO AMPOK xo_ota
 XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
 VREL RELEASE 0 0
 VRDY RDYQ 0 0
@@ -45,6 +45,7 @@ IINJ 0 VGBC dc 0 ac 0
 define loopgain(vs, vc, iv) ((-vs/vc)*(iv/(1-iv)) - 1)/((-vs/vc) + (iv/(1-iv)) + 2)
 
 set worst = 1000
+set slowest = 1e9
 foreach k 1 2 3 4
   if $k = 1
     set case = hi_rest
@@ -105,9 +106,13 @@ foreach k 1 2 3 4
   if pm < $worst
     set worst = $&pm
   end
+  if fck < $slowest
+    set slowest = $&fck
+  end
   alter @VINJ[acmag] = 0
   alter @IINJ[acmag] = 0
 end
 echo "pm_deg = $worst"
+echo "fc_min_khz = $slowest"
 .endc
 .end

@@ -24,7 +24,10 @@ CCKRAW CKRAW 0 10f
 CCLK CLK 0 50f
 CREADY READY 0 5f
 
-.save v(CLK) v(XIN) v(xdut.G) v(xdut.VB)
+* trip-point probe, a current into G through the 1.5 Mohm bias resistor, zero in the transients
+IG 0 xdut.G DC 0
+
+.save v(CLK) v(XIN) v(xdut.G) v(xdut.VB) v(xdut.A1)
 
 .control
 set wr_singlescale
@@ -32,21 +35,31 @@ set wr_vecnames
 
 * The 1 kohm source and 20 pF load form a low-pass, so the source is raised to give the swing at XIN.
 * The bias starts settled from the operating point; the sine's start moves G's mean, which decays
-* with the 0.5 us high-pass time constant, so the post script measures from 6 us.
+* with the 0.5 us high-pass time constant, so the post script measures ten cycles from 2 us.
+* No frequency is measured, so the step is 500 points a cycle.
 alter @vsrc[sin] = [ 0.85 0.4854 10e6 0 0 0 ]
-tran 0.1n 8.2u 0 0.1n
-wrdata duty_10_0.6.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+tran 0.2n 3.15u 0 0.2n
+wrdata duty_10_0.6.dat v(clk) v(xin)
 
 alter @vsrc[sin] = [ 0.85 0.9708 10e6 0 0 0 ]
-tran 0.1n 8.2u 0 0.1n
-wrdata duty_10_1.2.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+tran 0.2n 3.15u 0 0.2n
+wrdata duty_10_1.2.dat v(clk) v(xin)
 
 alter @vsrc[sin] = [ 0.85 0.3555 5e6 0 0 0 ]
-tran 0.2n 10.4u 0 0.2n
-wrdata duty_5_0.6.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+tran 0.4n 4.3u 0 0.4n
+wrdata duty_5_0.6.dat v(clk) v(xin)
 
 alter @vsrc[sin] = [ 0.85 0.7110 5e6 0 0 0 ]
-tran 0.2n 10.4u 0 0.2n
-wrdata duty_5_1.2.dat v(clk) v(xin) v(xdut.g) v(xdut.vb)
+tran 0.4n 4.3u 0 0.4n
+wrdata duty_5_1.2.dat v(clk) v(xin)
+
+* first inverter's trip point, where A1 equals G, against the replica's VB
+alter @vsrc[sin] = [ 0.85 0 10e6 0 0 0 ]
+dc IG -60n 60n 0.1n
+let across = v(xdut.a1) - v(xdut.g)
+meas dc vm1 find v(xdut.g) when across=0
+meas dc vb1 find v(xdut.vb) when across=0
+let offset = (vm1 - vb1)*1000
+echo "trip_offset_mv = $&offset"
 .endc
 .end

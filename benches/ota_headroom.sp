@@ -20,7 +20,7 @@ XNB5 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * detector as the level source: VREF at the corner, VPK of a 1.2 Vpp swing
 VX XS 0 SIN(0.85 0.6 10e6)
 RX XS XOUT 1k
-XPEAK VDD 0 XOUT NB ENH ENL DPK DREF xo_peak
+XPEAK VDD 0 XOUT NB ENH ENL ENL ENH DPK DREF xo_peak
 CDPK DPK 0 10f
 CDREF DREF 0 10f
 
@@ -29,7 +29,7 @@ VIP IPS 0 DC 0.8 AC 0
 RIP IPS IPK 10k
 VIR IRS 0 DC 0.8
 RIR IRS IREF 10k
-XDUT VDD 0 IPK IREF NB ENH ENL VCTL AMPOK xo_ota
+XDUT VDD 0 IPK IREF NB ENH ENL ENH VCTL AMPOK xo_ota
 
 * core current-control gate and the AMPOK gate
 CCTL VCTL 0 100f

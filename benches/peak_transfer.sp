@@ -22,7 +22,7 @@ VX XS XM SIN(0.85 0.3 10e6)
 VSTEP XM 0 SIN(0 0 10e6 14e-6)
 RX XS XOUT 1k
 
-XDUT VDD 0 XOUT NB ENH ENL VPK VREF xo_peak
+XDUT VDD 0 XOUT NB ENH ENL ENL ENH VPK VREF xo_peak
 
 * OTA input gates
 CPK VPK 0 10f

@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -19,20 +21,21 @@ from xomeasure import (  # noqa: E402
     fundamental,
     interpolate_where,
     read_wrdata,
+    unwarp_trapezoidal,
 )
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, cosim_qualifier, motional_arm, series_fs  # noqa: E402
+from xodeck import CRYSTALS, common, motional_arm, series_fs  # noqa: E402
 
 # motional current amplitudes of the coarse steps that locate the setpoint at any corner
 COARSE_AMPS = {"hi": [0.45e-3, 0.60e-3, 0.80e-3], "lo": [0.26e-3, 0.35e-3, 0.46e-3]}
 COARSE_CYCLES = {"hi": 250, "lo": 125}
 
 # fine steps around the coarse crossing, and the cycles each settles for
-# The coarse steps end before the loop settles, so they place the crossing 6 to 10% high; the fine
-# window sits below it. A window that misses R1 is followed by one between the nearest steps on
+# The coarse steps end before the loop settles, so they place the crossing up to 7% high; the fine
+# window sits mostly below it. A window that misses R1 is followed by one between the nearest steps on
 # either side of it, at most twice. Each run starts from rest, so the same drive can land on either
 # side in two runs; such steps give a narrow window around their mean.
-FINE_SHARES = [0.86, 0.92, 0.98]
+FINE_SHARES = [0.90, 0.96, 1.02]
 FINE_TRIES = 3
 FINE_SPACING = 1.07
 NARROW_SHARES = [0.97, 1.0, 1.03]
@@ -41,13 +44,16 @@ NARROW_SHARES = [0.97, 1.0, 1.03]
 RAMP_SHARE = 0.4
 SETTLE_CYCLES = {"hi": 500, "lo": 350}
 MEASURE_CYCLES = 40
-SEEDED_CYCLES = 1100
 
-# the seeded envelope settles in about 300 cycles; its hold is judged over the last 500
+# The seeded run starts at the regulated point with RELEASE held on, settles for 450 cycles, and
+# its hold, CLK frequency and current are judged over the last 500.
+SETTLE_SEEDED_CYCLES = 450
 HOLD_CYCLES = 500
+SEEDED_CYCLES = SETTLE_SEEDED_CYCLES + HOLD_CYCLES
 
-# saturation voltage of one core NMOS unit, for its headroom at XOUT's trough
-VDSAT = "@m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8[vdsat]"
+# saturation voltage of one core NMOS unit, from a bench copy of the unit at its gate and drain
+# voltages, since the core's own devices are renumbered in an extracted netlist
+VDSAT = "@m.xsense.msky130_fd_pr__nfet_01v8[vdsat]"
 
 # nets that hold the loop and servo state, seeded from their mean over the drive step's last cycles
 STATE_NETS = [
@@ -81,6 +87,11 @@ def drive_deck(env, key, amps, cycles, tag):
 BDRIVE XOUT DRV I = pwl(time, {', '.join(points)}) * sin({2 * math.pi * fs:.9g} * time)
 VDRIVE DRV XIN 0
 RDRIVE XOUT XIN 100meg
+
+* sense copy of one core unit
+ESD SD 0 XOUT 0 1
+ESG SG 0 xdut.xcore.g 0 1
+XSENSE SD SG 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 * release held on so CLK runs into its load
@@ -131,9 +142,17 @@ def measure_drive(folder, key, amps, cycles, tag, figures):
 
 
 def regulated_point(steps, r1):
-    """Interpolate the drive steps at the swing where the negative resistance equals R1."""
+    """Interpolate the drive steps at the swing where the negative resistance equals R1.
+
+    Rneg falls as a power of the swing near the setpoint, so the interpolation is in ln Rneg
+    wherever every step's Rneg is positive.
+    """
     rneg = [step["rneg"] for step in steps]
-    swing = interpolate_where([step["swing"] for step in steps], rneg, r1)
+    swings = [step["swing"] for step in steps]
+    if min(rneg) > 0:
+        swing = interpolate_where(swings, [math.log(value) for value in rneg], math.log(r1))
+    else:
+        swing = interpolate_where(swings, rneg, r1)
     for k in range(len(steps) - 1):
         low, high = steps[k], steps[k + 1]
         if (low["swing"] - swing) * (high["swing"] - swing) <= 0:
@@ -158,11 +177,15 @@ def seeded_deck(env, key, point):
     # C1 starts charged, so the arm rings at the regulated current from the start.
     return common(env, crystal, "seeded") + motional_arm(crystal, seed, 1e-9) + f"""
 XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
-{cosim_qualifier(env, key)}
+* release held on, so the run need not count the qualifier's 1024 cycles
+VREL REL0 0 {float(env['SIGNOFF_VDD'])}
+RREL REL0 RELEASE 1k
+RRDY RDYQ 0 100k
+CCK CKRAW 0 10f
 .ic {initial}
 
 .control
-tran {period / 250:.6g} {SEEDED_CYCLES * period:.9g} 0 {period / 250:.6g}
+tran {period / 100:.6g} {SEEDED_CYCLES * period:.9g} 0 {period / 100:.6g}
 wrdata seeded_{key}.dat v(xout) v(clk) i(VDD)
 .endc
 .end
@@ -175,11 +198,11 @@ def measure_seeded(folder, key, point):
     data = read_wrdata(Path(folder) / f"seeded_{key}.dat")
     t, vout, clk = data["time"], data["v(xout)"], data["v(clk)"]
     level = float(signoff_environment()["SIGNOFF_VDD"]) / 2
-    released = t[clk > level]
-    if released.size == 0:
-        raise MeasurementError("CLK was never released in the seeded run")
-    after = t >= released[0]
-    f_clk = frequency(t[after], clk[after], level)
+    after = t >= t[-1] - HOLD_CYCLES / fs
+    if clk[after].max() < level:
+        raise MeasurementError("CLK does not run in the seeded run")
+    # steps of T/100, with the trapezoidal warping of about -329 ppm taken out over the run's steps
+    f_clk = unwarp_trapezoidal(frequency(t[after], clk[after], level), np.diff(t[after]))
     swings = cycle_swings(t, vout, fs, t[0] + 100 / fs)
     return {
         f"clk_pull_{key}_ppm": (f_clk / fs - 1.0) * 1e6,
@@ -188,6 +211,21 @@ def measure_seeded(folder, key, point):
         f"idd_{key}_ua": -1e6 * data["i(vdd)"][after].mean(),
         f"clk_duty_{key}_pct": duty_cycle(t[after], clk[after], level),
     }
+
+
+def loop_gain(steps, r1):
+    """Amplitude loop gain from the two drive steps on either side of R1.
+
+    With the core's negative resistance proportional to its current over the swing,
+    d ln Rneg / d ln A = -(1 + loop gain).
+    """
+    for low, high in zip(steps, steps[1:]):
+        if (low["rneg"] - r1) * (high["rneg"] - r1) <= 0:
+            if min(low["rneg"], high["rneg"]) <= 0 or low["swing"] == high["swing"]:
+                raise MeasurementError("the steps around R1 give no loop gain")
+            slope = math.log(high["rneg"] / low["rneg"]) / math.log(high["swing"] / low["swing"])
+            return -slope - 1.0
+    raise MeasurementError("no two drive steps lie on either side of R1")
 
 
 def brackets(steps, r1):
@@ -266,6 +304,12 @@ def run_range(env, key):
     results[f"idd_drive_{key}_ua"] = 1e6 * point["idd"]
     results[f"xout_min_{key}_v"] = min(step["xout_min"] for step in steps)
     results[f"core_margin_{key}_v"] = min(step["core_margin"] for step in steps)
+
+    # crossover of the envelope loop, the crystal's 2 L1 / R1 integrating the loop gain
+    gain = loop_gain(steps, crystal["r1"])
+    tau = 2 * crystal["l1"] / crystal["r1"]
+    results[f"loop_gain_{key}"] = gain
+    results[f"loop_crossover_{key}_khz"] = gain / (2 * math.pi * tau) / 1e3
 
     run_deck(seeded_deck(env, key, point), folder, f"seeded_{key}")
     results.update(measure_seeded(folder, key, point))

@@ -3,11 +3,11 @@
 * every analog block; the qualifier pins come out for the long runs
 .subckt godpierce_xo_analog VDD VSS XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ
 XBIAS VDD VSS IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
-XCORE VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL xo_core
-XSERVO VDD VSS XOUT NB ENH ENL RSTN VGB xo_servo
+XCORE VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL PRE xo_core
+XSERVO VDD VSS XOUT XIN NB ENH ENL RSTN VGB PRE PREB xo_servo
 XBANK VSS XIN XOUT RNGL xo_capbank
-XPEAK VDD VSS XOUT NB ENH ENL VPK VREF xo_peak
-XOTA VDD VSS VPK VREF NB ENH ENL VCTL AMPOK xo_ota
+XPEAK VDD VSS XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
+XOTA VDD VSS VPK VREF NB ENH ENL RSTN VCTL AMPOK xo_ota
 XSQ VDD VSS XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
 .ends
 

@@ -37,7 +37,7 @@ XQCL VDDQ ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * VDDQ decoupling, 1 pF
 XCQ VDDQ VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* VDDQ good: two inverters on VDD sense VDDQ, then 3 us of RC delay
+* VDDQ good: two inverters on VDD sense VDDQ, then about 3.5 us of RC delay
 * The delay is far longer than the rail's rise, and it is also the servo's precharge time.
 XQ1P QS1 VDDQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1N QS1 VDDQ VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,7 +49,12 @@ XRQ3 RQ2 RQ3 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRQ4 RQ3 RQ4 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRQ5 RQ4 RQ5 VSS sky130_fd_pr__res_high_po w=0.35 l=268
 XRQ6 RQ5 QD VSS sky130_fd_pr__res_high_po w=0.35 l=268
-XCQD QD VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCQD1 QD VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCQD2 QD VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* QD discharge in power-down
+* Through the chain alone QD decays in about 7 us, so a shorter EN-low pulse released RSTN while
+* VDDQ was still ramping.
+XQDD QD ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RSTN = ENH and delayed VDDQ good; falls at once with EN
 XA1 RSTB ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * Pierce core: one NMOS in 15 units, PMOS current-source load, current set by VCTL
-.subckt xo_core VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL
+.subckt xo_core VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL PRE
 
 * gate coupling, 3.0 pF, ten times the 0.27 pF of the NMOS gates
 XCG G XIN sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
@@ -13,6 +13,9 @@ XRG5 RG4 RG5 VSS sky130_fd_pr__res_high_po w=0.35 l=134
 XRG6 RG5 RG6 VSS sky130_fd_pr__res_high_po w=0.35 l=134
 XRG7 RG6 RG7 VSS sky130_fd_pr__res_high_po w=0.35 l=134
 XRG8 RG7 G VSS sky130_fd_pr__res_high_po w=0.35 l=134
+* gate precharge, shorts Rg while PRE is high after EN
+* Through Rg alone the gate settles with a 3.3 us time constant and misses the servo's precharge.
+XPG VGB PRE G VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS amplifier, 15 units of W=4 L=0.5, gm/ID 16 to 20 at 6 uA a unit
 * Every unit stays on in both ranges. The core runs in weak inversion, where gm follows the
@@ -101,8 +104,4 @@ XRX8 RX7 XIN VSS sky130_fd_pr__res_high_po w=0.35 l=134
 * pin clamps, about 60 ohm at ss, 1.62 V, -40 C
 XCX XOUT ENL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XCI XIN ENL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-
-* wire load estimates until drawn
-XWX XOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XWI XIN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends

@@ -1,13 +1,20 @@
 * five-transistor OTA with resistive load and output pole, and the AMPOK flag
-.subckt xo_ota VDD VSS VPK VREF NB ENH ENL VCTL AMPOK
+.subckt xo_ota VDD VSS VPK VREF NB ENH ENL RSTN VCTL AMPOK
 
 * tail, one NB unit (2 uA)
 XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, VREF on the diode side
-* W/L = 16, near weak inversion
-XM1 DIO VREF TAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2 VCTL VPK TAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W/L = 16, near weak inversion; lvt for the headroom above the tail at the detector's levels
+XM1 DIO VREF SA VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 VCTL VPK SB VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* pair degeneration, 40 kohm a side
+* gm Rs near 1 halves the OTA's gain and brings the amplitude loop's gain into 10 to 30 at
+* every corner, at a cost of 40 mV of input headroom. The full-scale current is
+* unchanged.
+XRDA SA TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRDB SB TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=43
 
 * mirror 1:2
 * The second output unit puts VCTL near 0.75 V with VPK = VREF, inside the core's control
@@ -17,13 +24,13 @@ XMP1 DIO DIO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 p
 XMP2 VCTL DIO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMP3 VCTL DIO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* load, sets gain near 16
+* load, sets gain near 8
 XRL1 VCTL RL1 VSS sky130_fd_pr__res_high_po w=0.35 l=150
 XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po w=0.35 l=150
 XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po w=0.35 l=150
 XRL4 RL3 RLS VSS sky130_fd_pr__res_high_po w=0.35 l=150
-* open in power-down
-XMRL RLS ENH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* open until RSTN
+XMRL RLS RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output pole near 110 kHz
 * the core's 100 fF of gate is left to the bench
@@ -69,11 +76,14 @@ XMP8 C3 C2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XMN9 AMPOK C3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP9 AMPOK C3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power-down: VCTL to VDD, mirrors off, AMPOK low
+* power-down: mirrors off
 XMS1 DIO ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 VCTL ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS3 CD ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4 C1 ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VCTL at VDD and AMPOK low until RSTN
+* The detector's levels need about 2 us after EN to reach the pair's input range, so the core
+* starts at full current and AMPOK cannot rise while the OTA's output is not yet valid.
+XMS2 VCTL RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 C1 RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS5 C2 ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * no wire-load estimate; the benches load VCTL and AMPOK

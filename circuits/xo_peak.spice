@@ -1,5 +1,5 @@
 * AC-coupled NMOS source-follower peak detector with matched replica and setpoint drop
-.subckt xo_peak VDD VSS XOUT NB ENH ENL VPK VREF
+.subckt xo_peak VDD VSS XOUT NB ENH ENL PRE PREB VPK VREF
 
 * bias diode
 * W/L = 4/16: strong inversion and area, since these set the drop
@@ -24,15 +24,25 @@ XMD1 VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.5
 * VB must stay an AC ground: without this capacitor the diodes rectify the carrier current
 * of the gate resistor and VB falls by up to 90 mV.
 XCB VB VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* start-up pull on VB while PREB is low after EN, 1.3 uA at first through 1 Mohm
+* The 0.25 uA branch alone takes about 10 us to charge XCB, and until then the OTA has no
+* input headroom. The pull falls to about 0.6 uA near VB's level, which keeps VB's overshoot
+* under 0.1 V.
+XPU VPU PREB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRU1 VPU RU1 VSS sky130_fd_pr__res_high_po w=0.35 l=269
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po w=0.35 l=269
+XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po w=0.35 l=269
+XRU4 RU3 VB VSS sky130_fd_pr__res_high_po w=0.35 l=269
 
 * coupling from XOUT
 * 0.46 pF at cap high
 XCC GATE XOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* corner 0.7 MHz: a lower one lets XOUT's mean into VPK
-XRB1 VB RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XRB4 RB3 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=141
+* corner 0.76 MHz at tt, 0.52 to 0.97 MHz from ff with res and cap high to ss with both low;
+* a lower one lets XOUT's mean into VPK
+XRB1 VB RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=130
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=130
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=130
+XRB4 RB3 GATE VSS sky130_fd_pr__res_high_po w=0.35 l=130
 
 * follower
 * Body tied to source in an isolated p-well: the layout needs the deep n-well under XMF,
@@ -90,6 +100,12 @@ XRS1 VREF RS1 VSS sky130_fd_pr__res_high_po w=0.35 l=169
 XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.35 l=169
 XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.35 l=169
 XRS4 RS3 VREP VSS sky130_fd_pr__res_high_po w=0.35 l=169
+
+* VPK held at VREP while PRE is high
+* XOUT's first excursion after EN would otherwise charge the hold capacitor above VREF, and the
+* 0.25 uA follower bias takes microseconds to release it.
+XHN VPK PRE VREP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHP VPK PREB VREP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down
 XMS0 PG ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * XOUT DC servo: PI amplifier that holds the mean of XOUT at 0.47 VDD through VGB
-.subckt xo_servo VDD VSS XOUT NB ENH ENL RSTN VGB
+.subckt xo_servo VDD VSS XOUT XIN NB ENH ENL RSTN VGB PRE PREB
 
 * reference, 0.47 VDD from a 400 kohm divider
 * The switch is a header, so VR falls to VSS in power-down and no current runs from the
@@ -20,12 +20,13 @@ XRS6 RS5 VR VSS sky130_fd_pr__res_high_po w=0.35 l=305
 * sense pole near 270 kHz, seven times the servo crossover
 XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
-* tail, about 120 nA: an NB unit scaled by W/L 0.05 into a PMOS mirror
-XNT PT NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* tail, about 160 nA: an NB unit scaled by W/L 0.067 into a PMOS mirror
+* 120 nA left the crossover at 30 kHz at ss, 1.62 V, 85 C, under five times the amplitude loop's.
+XNT PT NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.67 L=10 nf=1 ad=0.194 as=0.194 pd=1.92 ps=1.92
 XPT PT PT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT2 TAIL PT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair in weak inversion, Gm about 1.5 uS; lvt keeps the tail saturated at ss, 1.62 V, -40 C
+* input pair in weak inversion, Gm about 2 uS; lvt keeps the tail saturated at ss, 1.62 V, -40 C
 * The PI network makes the DC gain the proportional gain times Rout/RZ, so L = 8 um on the pair
 * and the mirror raises Rout until XOUT's mean moves under 20 mV across the swing range.
 XM1 D1 F TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,7 +49,7 @@ XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 
 * precharge while RSTN is still low after EN
 * VGB and the PI capacitor start at the gate voltage of one core unit at its full 6 uA, so XOUT
-* does not rail while the 120 nA amplifier slews 6 pF.
+* does not rail while the 160 nA amplifier slews 6 pF.
 XPN1 PRE ENL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPN2 PRE RSTN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPP1 PRE ENL PP1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,10 +58,10 @@ XPIN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 XPIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica of one core unit, fed 6 uA by three NB units through a PMOS mirror, on only in precharge
-XRS1 RPD NB RS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS2 RPD NB RS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS3 RPD NB RS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSW RS1 PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRR1 RPD NB RR VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRR2 RPD NB RR VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRR3 RPD NB RR VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSW RR PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRPD RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRPM VREP RPD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRND VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,6 +72,14 @@ XSGN VREP PRE VGB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XSGP VREP PREB VGB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSZN VREP PRE Z VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSZP VREP PREB Z VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* XIN precharge to 0.47 VDD from a divider of a tenth of VR's, 46 uA while PRE is high
+* XIN's only DC path is 1 Mohm from XOUT into about 25 pF, which settles in 100 us.
+XXH XH PREB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XXT XH XM VSS sky130_fd_pr__res_high_po w=0.5 l=32.42
+XXB XM VSS VSS sky130_fd_pr__res_high_po w=0.5 l=28.72
+XXN XM PRE XIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXP XM PREB XIN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down: VGB and the tail mirror off
 XPDG VGB ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

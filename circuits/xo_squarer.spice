@@ -25,22 +25,23 @@ XHDR VH ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8
 
 * replica, input tied to output
 * LVT, because standard devices carry only 0.04 uA at the trip point at ss, -40 C, 1.62 V
-* L = 2 um for matching, 9 uA at tt
-XRPN VB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRPP VB VB VH VH sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W/L of 1/2 and 3/2 for 9 uA at tt, drawn at L = 3 um for matching
+* At L = 2 um the trip points of replica and first inverter differed by 3.4 mV sigma at ss_cold.
+XRPN VB VB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRPP VB VB VH VH sky130_fd_pr__pfet_01v8_lvt W=4.5 L=3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * power-down pull-downs on VB and A1 keep CKRAW and CLK low
 XRPD VB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first inverter, matched to the replica: same size and orientation, placed beside it
-XI1N A1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI1P A1 G VH VH sky130_fd_pr__pfet_01v8_lvt W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XI1N A1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XI1P A1 G VH VH sky130_fd_pr__pfet_01v8_lvt W=4.5 L=3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XI1D A1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage, Schmitt trigger
 * With the crystal at rest G sits at the trip point and drifts through it in microseconds.
 * Hysteresis of 0.1 to 0.2 V at A1 (a few mV at G) turns that drift into whole CKRAW edges,
 * because a slow CKRAW edge leaves the qualifier's flops transparent and corrupts the count.
-* L = 1 um, so the centre tracks the L = 2 um replica within 60 mV at every corner
+* L = 1 um, so the centre follows the L = 3 um replica over the corners
 XI2N1 S2N A1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XI2N2 A2 A1 S2N VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XI2P1 S2P A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation. The table
 keeps each finding, its fix and the run that covers it. Findings DR-1 to DR-11 come from the first
 review of the plan. R2-1 to R2-6 come from a second reading of the plan against the specification,
-and were checked here on the circuits as built.
+and were checked here on the circuits as built. R3-1 to R3-6 come from a review of the first circuit,
+and each is covered by a run that CI makes at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +42,10 @@ and were checked here on the circuits as built.
      - Trapezoidal integration shifts an oscillator's frequency by -(w h)^2/12, and Gear damps more
        than the crystal loses.
      - high
-     - Every deck with a crystal uses trapezoidal integration; frequency runs use steps of T/250.
-     - tests/test_tank.py reads a lossless tank's frequency within 60 ppm at the bench's settings
+     - Every deck with a crystal uses trapezoidal integration. The seeded frequency run uses steps
+       of T/100 and takes the trapezoidal warping out of the measured frequency over the run's own
+       steps.
+     - tests/test_tank.py reads a lossless tank at T/100 at -329 ppm raw and within 5 ppm unwarped
    * - DR-5
      - CLK released 1024 cycles after the first squarer edge comes at tens of millivolts, where
        offsets set the duty.
@@ -52,7 +55,8 @@ and were checked here on the circuits as built.
    * - DR-6
      - A boot run that ends at release reads a swing that is still growing.
      - medium
-     - boot runs 450 us and fails unless the envelope moves less than 1% over its last 500 cycles.
+     - boot runs 300 us from a seed at 60% of the regulated current, and fails unless the
+       envelope moves less than 1% over its last 500 cycles.
      - boot at tt
    * - DR-7
      - Poles at three times the amplitude loop's crossover leave 55 to 59 degrees.
@@ -74,16 +78,16 @@ and were checked here on the circuits as built.
    * - DR-10
      - EN falling while oscillating rings the crystal's current into weak clamps.
      - medium
-     - Pin clamps of W = 10 um in xo_core hold both pins within 57 mV of VSS when EN falls
-       (make enfall, schematic).
+     - Pin clamps of W = 10 um in xo_core hold both pins within 60 mV of VSS when EN falls
+       (make enfall, extracted core).
      - make enfall at ss_cold and ff_hot, recorded in the datasheet
    * - DR-11
      - A squarer biased through a resistor from its own output settles its input at the output's
        average, not at the trip point, and skews the duty.
      - high
      - The first inverter is biased from a matched shorted-inverter replica.
-     - duty prints the first-stage input DC against the replica's trip point (project row
-       squarer_bias)
+     - duty prints the first inverter's trip point against the replica's in each mismatch sample
+       (project row squarer_bias, R3-4)
    * - R2-1
      - The qualifier's reset had no signal for VDDQ being good, so RELEASE could power up high.
      - high
@@ -97,12 +101,12 @@ and were checked here on the circuits as built.
      - high
      - Until release, the count is cleared whenever synchronised AMPOK is low.
      - qualifier testbench; boot prints the swing at the first CLK edge (project row
-       release_swing); boot at tt saw AMPOK rise three times and released CLK at 0.863 Vpp
+       release_swing); boot at tt saw AMPOK rise twice and released CLK at 0.860 Vpp
    * - R2-3
      - The amplitude loop closes a second time through XOUT's DC level and the detector's coupling.
      - medium
-     - The detector's coupling corner sits at 0.57 to 0.88 MHz over the corners (peak_transfer,
-       schematic).
+     - The detector's coupling corner sits at 0.58 to 0.87 MHz over the corners and 0.52 to
+       0.97 MHz over the crossings (peak_transfer, extracted detector).
      - project row detector_coupling (0.5 to 1 MHz); the joint linearisation of both loops waits
        for the model, listed in signoff/pending
    * - R2-4
@@ -121,3 +125,52 @@ and were checked here on the circuits as built.
      - medium
      - READY is RDYQ ANDed with RSTN in an always-on gate in xo_squarer.
      - pdown prints READY's level (project row ready_quiet_pdown); wake prints READY from EN
+   * - R3-1
+     - An EN-low pulse shorter than about 3 us released the qualifier's reset while VDDQ ramped,
+       because xo_bias's delay node QD decayed only through its resistor chain.
+     - high
+     - An NMOS on ENL discharges QD at once, and QD's capacitor is doubled, so RSTN rises about
+       3.4 us after EN returns, whatever the length of the pulse.
+     - enpulse: the analog blocks with the qualifier through d_cosim, oscillating at the
+       regulated swing, EN low for 1 us (project rows rstn_after_pulse, clk_quiet_pulse and
+       ready_quiet_pulse at every corner)
+   * - R3-2
+     - For about 12 us after EN the OTA had no input headroom, VCTL fell to its floor and AMPOK
+       was high, and the precharge missed the gate.
+     - medium
+     - The OTA holds VCTL at VDD and AMPOK low until RSTN rises. While the precharge lasts,
+       xo_peak pulls VB up through 1 Mohm and holds VPK at VREP, xo_core shorts its gate resistor
+       to VGB, and xo_servo drives XIN to 0.47 VDD.
+     - wake prints VCTL's sag below VDD and AMPOK's highest level from EN to 20 us (project rows
+       vctl_start and ampok_start at every corner)
+   * - R3-3
+     - The amplitude loop's gain was about 60, so its crossover left the pole rows no margin.
+     - medium
+     - The OTA's pair is degenerated by 40 kohm a side, which halves its gain. steady prints the
+       loop gain from the drive steps that bracket R1 and its crossover, the loop gain over
+       2 pi times 2 L1 / R1.
+     - project rows loop_gain_hi and loop_gain_lo (10 to 30), loop_crossover_hi and
+       loop_crossover_lo (at most 7 kHz), with detector_pole at 70 kHz, ota_pole at 42 kHz and
+       servo_crossover at 35 kHz, ten, six and five times that crossover, at every corner
+   * - R3-4
+     - Duty with mismatch ran at tt only, and squarer_bias compared two nodes joined by
+       1.5 Mohm, which measures nothing.
+     - medium
+     - The new lock runs duty's 30 samples at tt, ss_cold and ff_hot, each sample of 3 to 4 us.
+       duty finds the first inverter's trip point, where its output equals its input, by a DC
+       sweep of a current into G, and prints it against the replica's VB.
+     - duty with 30 samples at three corners (rows duty_hi, duty_lo and squarer_bias)
+   * - R3-5
+     - xo_servo used the instance names XRS1 to XRS3 twice and joined node RS1 of the sense chain
+       to the precharge replica.
+     - medium
+     - The replica's devices are XRR1 to XRR3 on node RR.
+     - tests/test_circuits.py fails on a repeated instance name in any subcircuit
+   * - R3-6
+     - CI took 42 minutes of wall time and 213 CPU-minutes.
+     - medium
+     - steady's seeded run holds RELEASE on and lasts 950 cycles instead of counting the
+       qualifier's 1024, boot starts from a seed at 60% of the regulated current, duty's samples
+       last 3 to 4 us with steps of 500 points a cycle, and the enfall record left CI.
+     - .ci/run prints its wall time and CPU time, 20 min 36 s and 115 min 42 s on 8 cores on a
+       clean clone

@@ -3,20 +3,36 @@ import subprocess
 
 import pytest
 
-from xomeasure import frequency, read_wrdata
+import numpy as np
+
+from xomeasure import MeasurementError, frequency, read_wrdata, unwarp_trapezoidal
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 def test_tank_frequency_at_bench_step(tmp_path):
-    # Trapezoidal steps of T/250 shift a tank's frequency by about -53 ppm.
+    # Trapezoidal steps of T/100 shift a tank's frequency by about -329 ppm, which unwarping removes.
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     shutil.copy(CASES / "tank.sp", tmp_path)
     result = subprocess.run(["ngspice", "-b", "tank.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     data = read_wrdata(tmp_path / "tank.dat")
-    measured = frequency(data["time"], data["v(a)"], 0.0)
-    error_ppm = (measured / 10e6 - 1) * 1e6
-    assert abs(error_ppm) < 60
-    assert error_ppm < -20
+    t = data["time"]
+    measured = frequency(t, data["v(a)"], 0.0)
+    raw_ppm = (measured / 10e6 - 1) * 1e6
+    assert -360 < raw_ppm < -300
+    corrected = unwarp_trapezoidal(measured, np.diff(t))
+    assert abs((corrected / 10e6 - 1) * 1e6) < 5
+
+
+def test_unwarp_undoes_the_trapezoidal_turn():
+    steps = np.full(1000, 1e-9)
+    true = 10e6
+    measured = np.sum(2 * np.arctan(2 * np.pi * true * steps / 2)) / (2 * np.pi * steps.sum())
+    assert abs(unwarp_trapezoidal(measured, steps) / true - 1) < 1e-9
+
+
+def test_unwarp_refuses_empty_steps():
+    with pytest.raises(MeasurementError):
+        unwarp_trapezoidal(10e6, [])

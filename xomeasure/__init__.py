@@ -11,6 +11,7 @@ from .waveform import (
     fundamental,
     interpolate_where,
     read_wrdata,
+    unwarp_trapezoidal,
 )
 
 __all__ = [
@@ -24,4 +25,5 @@ __all__ = [
     "fundamental",
     "interpolate_where",
     "read_wrdata",
+    "unwarp_trapezoidal",
 ]

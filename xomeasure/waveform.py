@@ -65,6 +65,29 @@ def frequency(t, v, level, cycles=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def unwarp_trapezoidal(measured, steps):
+    """Frequency of the continuous circuit whose trapezoidal solution on these steps runs at measured.
+
+    A trapezoidal step of h turns a resonance at w by 2 atan(w h / 2) rather than w h, so the run's
+    frequency reads low by about (w h)^2 / 12. The resonance that gives the measured turn over the
+    same steps is found by bisection.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.size == 0 or not np.all(steps > 0) or not np.isfinite(measured) or measured <= 0:
+        raise MeasurementError("unwarping needs a positive frequency and positive steps")
+    turn = 2 * np.pi * measured * steps.sum()
+    low, high = 2 * np.pi * measured, 2 * np.pi * measured * 1.1
+    if np.sum(2 * np.arctan(high * steps / 2)) < turn:
+        raise MeasurementError("steps too long for the trapezoidal warping to be removed")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if np.sum(2 * np.arctan(middle * steps / 2)) < turn:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / (4 * np.pi)
+
+
 def duty_cycle(t, v, level, cycles=None):
     """High time over period in percent, over whole cycles from rising edge to rising edge."""
     rise = crossings(t, v, level, rising=True)

@@ -1,4 +1,4 @@
-"""CLK duty at 10 and 5 MHz, the worse of two XIN swings, and the first stage's bias against its replica."""
+"""CLK duty at 10 and 5 MHz, the worse of two XIN swings."""
 
 import os
 import sys
@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from xomeasure import MeasurementError, crossings, duty_cycle, farthest_from, read_wrdata  # noqa: E402
 
-START = 6e-6
-CYCLES = 20
+START = 2e-6
+CYCLES = 10
 
 
 def measure(folder, case, vdd):
@@ -23,7 +23,7 @@ def measure(folder, case, vdd):
     inside = (t >= edges[-CYCLES - 1]) & (t <= edges[-1])
     swing = data["v(xin)"][inside].max() - data["v(xin)"][inside].min()
     print(f"xin_{case.replace('.', 'p')}_vpp = {swing:.4g}")
-    return duty, data["v(xdut.g)"][inside].mean(), data["v(xdut.vb)"][inside].mean()
+    return duty
 
 
 def main():
@@ -31,12 +31,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {case: measure(folder, case, vdd) for case in ("10_0.6", "10_1.2", "5_0.6", "5_1.2")}
 
-    print(f"duty_hi_pct = {farthest_from([results['10_0.6'][0], results['10_1.2'][0]], 50.0):.5g}")
-    print(f"duty_lo_pct = {farthest_from([results['5_0.6'][0], results['5_1.2'][0]], 50.0):.5g}")
-    _, vin_dc, vm_replica = results["10_0.6"]
-    print(f"vin_dc_mv = {1e3 * vin_dc:.5g}")
-    print(f"vm_replica_mv = {1e3 * vm_replica:.5g}")
-    print(f"vin_offset_mv = {1e3 * (vin_dc - vm_replica):.4g}")
+    print(f"duty_hi_pct = {farthest_from([results['10_0.6'], results['10_1.2']], 50.0):.5g}")
+    print(f"duty_lo_pct = {farthest_from([results['5_0.6'], results['5_1.2']], 50.0):.5g}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ C1 A 0 {1/(4*3.14159265358979*3.14159265358979*1e14*14.07m)} ic=0.4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.4n 20u 0 0.4n uic
+tran 1n 20u 0 1n uic
 wrdata tank.dat v(a)
 .endc
 .end

@@ -1,0 +1,116 @@
+"""Wake from EN with the crystal at rest: settling, start-up levels and the pins before release."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from xomeasure import MeasurementError, read_wrdata  # noqa: E402
+from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
+from xomeasure.waveform import settle_time  # noqa: E402
+from xodeck import CRYSTALS, cosim_qualifier  # noqa: E402
+
+EN_RISE = 2e-6
+BAND = 0.010
+FLAT = 20e-6
+START_WINDOW = 20e-6
+
+NETS = "v(xout) v(xdut.xsq.g) v(clk) v(ready) v(release) v(ampok) v(xin) v(xdut.vctl)"
+
+
+def wake_deck(env, key):
+    crystal = CRYSTALS[key]
+    vdd = float(env["SIGNOFF_VDD"])
+    # Each range is its own run, since a d_cosim image cannot be run twice in one ngspice session.
+    return f"""* godpierce_xo wake from EN with the crystal at rest, {env['SIGNOFF_CORNER']}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/circuits/godpierce_xo.spice
+.include {ROOT}/benches/include/board.inc
+.option num_threads=1 method=trap klu
+
+* supplies and pins; EN rises at 2 us with a 5 ns edge
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+XREF VDDB IREF bench_reference
+VEN EN0 0 pwl(0 0 2u 0 2.005u {vdd})
+REN EN0 EN 1k
+VRA RA0 0 {vdd * crystal['range']}
+RRA RA0 RANGE 1k
+CCLK CLK 0 50f
+CRDY READY 0 50f
+
+* static part of the crystal, package and board
+* The motional arm carries no DC. Left in, the EN step would start the oscillation, and the run
+* would measure start-up rather than the bias settling.
+C0 XIN XOUT {crystal['c0']}
+CPA XIN 0 1.5p
+CPB XOUT 0 1.5p
+CAB XIN XOUT 0.5p
+
+* analog blocks as transistors, the qualifier through d_cosim
+* Under this run's steps of up to 50 ns the kit-cell flops lose their state at CKRAW's edges, and
+* the qualifier's own power-up with RSTN low is qual_power's.
+XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+{cosim_qualifier(env, key)}
+
+.control
+tran 20n 302u 0 50n
+wrdata wake_{key}.dat {NETS}
+.endc
+.end
+"""
+
+
+def run_range(env, key):
+    folder = Path(env["SIGNOFF_DIR"])
+    run_deck(wake_deck(env, key), folder, f"wake_{key}")
+    return read_wrdata(folder / f"wake_{key}.dat")
+
+
+def main():
+    env = signoff_environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    with ThreadPoolExecutor(max_workers=len(CRYSTALS)) as pool:
+        records = dict(zip(CRYSTALS, pool.map(lambda key: run_range(env, key), CRYSTALS)))
+
+    worst, sag, ampok_high = 0.0, 0.0, 0.0
+    early = {"clk": 0.0, "ready": 0.0, "release": 0.0}
+    for key, data in records.items():
+        t = data["time"]
+
+        # XOUT's level and the squarer's bias
+        for net in ("v(xout)", "v(xdut.xsq.g)"):
+            settle = settle_time(t, data[net], EN_RISE, BAND, FLAT)
+            print(f"settle_{key}_{net[2:-1].replace('.', '_')}_us = {1e6 * settle:.4g}")
+            worst = max(worst, settle)
+
+        # pins before release
+        after = t > EN_RISE
+        for name in early:
+            early[name] = max(early[name], float(data[f"v({name})"][after].max()))
+        print(f"xin_wake_{key}_v = {data['v(xin)'][t > EN_RISE + 1e-6].min():.4g}")
+
+        # core at full current and AMPOK low from EN to 20 us
+        start = (t > EN_RISE) & (t < EN_RISE + START_WINDOW)
+        vctl_low = float(data["v(xdut.vctl)"][start].min())
+        print(f"vctl_low_{key}_v = {vctl_low:.4g}")
+        sag = max(sag, vdd - vctl_low)
+        ampok_high = max(ampok_high, float(data["v(ampok)"][start].max()))
+
+    print(f"settle_us = {1e6 * worst:.4g}")
+    print(f"vctl_sag_v = {sag:.4g}")
+    print(f"ampok_start_v = {ampok_high:.4g}")
+    for name, value in early.items():
+        print(f"{name}_wake_v = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

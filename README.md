@@ -7,10 +7,11 @@ is start-up: from EN to a qualified clock within ten motional time constants. A 
 
 A single NMOS in 15 units amplifies, with PMOS current sources as its load. XIN is coupled into the
 NMOS gates through a MIM capacitor, and a PI servo biases the gates so that XOUT's mean sits at
-0.47 VDD whatever the swing. An amplitude loop (a source-follower peak detector and a
-five-transistor OTA) lets the core start at full current, 13 to 17 times the crystal's loss in
-the rneg bench (schematic), and then cuts the current to hold the swing near 0.85 Vpp. A self-biased squarer takes XIN, and a small
-SystemVerilog qualifier releases CLK after 1024 cycles at full swing.
+0.47 VDD whatever the swing. An amplitude loop (a source-follower peak detector and a degenerated
+five-transistor OTA) lets the core start at full current, 13 to 17 times the crystal's loss in the
+rneg bench (extracted core), and then cuts the current to hold the swing near 0.85 to 0.9 Vpp. A
+self-biased squarer takes XIN, and a small SystemVerilog qualifier releases CLK after 1024 cycles
+at full swing.
 
 ```
   XIN ---+---------------------------------------------+--- XOUT
@@ -30,22 +31,27 @@ SystemVerilog qualifier releases CLK after 1024 cycles at full swing.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with
-the kit's models at tt, ss_cold and ff_hot. Each comes from the bench named beside it, in the
-`signoff run signoff/godpierce_xo.toml` that `.ci/run` makes on these circuits. `doc/results.md`,
-written from that run by `scripts/results.py`, gives every row at every corner.
+xo_core and xo_peak are drawn in Magic, and every figure below that involves them is from their
+extracted netlists (capacitance only). The other blocks are simulated from their schematics, in
+ngspice 45 with the kit's models at tt, ss_cold and ff_hot. Each figure comes from the bench named
+beside it, in the `signoff run` of signoff/godpierce_xo.toml, signoff/xo_core.toml and
+signoff/xo_peak.toml that `.ci/run` makes on these circuits. `doc/results.md`, written from those
+runs by `scripts/results.py`, gives every row at every corner, and `doc/crossings.md` the crossings.
 
 | Figure | Worst over the corners | Limit | Run |
 |---|---|---|---|
-| Negative resistance at full gain, 10 / 5 MHz | 537 / 1158 ohm (ss_cold) | at least 160 / 320 ohm | rneg |
-| Regulated XOUT swing, 10 / 5 MHz | 0.857 / 0.861 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
-| Released CLK above fs, 10 / 5 MHz | 625 to 721 / 330 to 385 ppm | 0 to 2250 / 1714 ppm | steady |
-| Supply current, high range, CLK running | 72.6 uA (tt) | at most 500 uA | steady |
-| CLK duty cycle, 30 mismatch samples | 48.3% (tt, sample 27) | 45 to 55% | duty |
-| Swing after boot from a seeded start, release at 309 us | 0.865 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
-| XOUT servo phase margin | 76.7 deg (ss_cold) | at least 60 deg | dcloop |
-| Wake, EN to settled bias | 88.4 us (tt) | at most 100 us | wake |
+| Negative resistance at full gain, 10 / 5 MHz | 530 / 1149 ohm (ss_cold) | at least 160 / 320 ohm | rneg |
+| Regulated XOUT swing, 10 / 5 MHz | 0.851 / 0.858 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
+| Released CLK above fs, 10 / 5 MHz | 678 to 776 / 374 to 441 ppm | 0 to 2250 / 1714 ppm | steady |
+| Supply current, high range, CLK running | 63.9 uA (tt) | at most 500 uA | steady |
+| CLK duty cycle, 30 mismatch samples a corner | 48.6% (ss_cold, sample 27) | 45 to 55% | duty |
+| Swing after boot from a seeded start, release 136 us after EN | 0.893 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
+| XOUT servo phase margin | 67.0 deg (ss_cold) | at least 60 deg | dcloop |
+| Wake, EN to settled bias | 38.5 us (ff_hot) | at most 100 us | wake |
 | Power-down current | 10.8 nA (ff_hot) | at most 200 nA | pdown |
+| Amplitude loop gain, 10 / 5 MHz | 10.7 to 16.6 / 14.5 to 20.4 | 10 to 30 (project) | steady |
+| RSTN after a 1 us EN-low pulse; cycles to CLK | 2.64 us; 1057 cycles (ff_hot) | at least 2 us; 1024 (project) | enpulse |
+| Core transconductance at full gain, drawn block alone | 1.545 mS (ff_hot) | at least 0.40 mS (project) | core_gm |
 
 The start-up rows, the first figure of the specification, wait for the model and are not measured
 yet. Rows not yet built, and why, are listed in `signoff/pending`, which CI prints.
@@ -60,15 +66,19 @@ make steady     # the regulated swing and the seeded whole circuit at the typica
 make test       # the measurement code's tests, then signoff run on each configuration
 ```
 
-`make NAME` runs one bench at the typical corner (rneg, steady, duty, wake, dcloop, pdown, boot),
-and `make enfall` records EN falling while oscillating at ss_cold and ff_hot.
+`make NAME` runs one bench at the typical corner (rneg, steady, duty, wake, dcloop, pdown, boot,
+enpulse). `make layout` draws xo_core and xo_peak into build/layout with Magic. Two records run
+outside CI: `make enfall` records EN falling while oscillating at ss_cold and ff_hot, and
+`scripts/crossings.sh` runs each block's shortest bench at the crossings into doc/crossings.md.
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool it needs and does not contain. `signoff run
-signoff/godpierce_xo.toml` runs every bench at the corners of the locked limits and holds each
-figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+signoff/godpierce_xo.toml` runs every bench at the corners of the locked limits, on the extracted
+core and detector, and holds each figure to the specification. `signoff/xo_core.toml` and
+`signoff/xo_peak.toml` judge the two drawn blocks alone: DRC, LVS, extraction and one row each.
+The last line of each run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -78,7 +88,9 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | rtl | the qualifier in SystemVerilog and its Icarus testbench |
 | benches | ngspice decks, the steady command bench and the Python post scripts |
 | xomeasure | measurement code: crossings, frequency, duty, fundamental, envelope |
-| signoff | the configuration, the locked limits and the pending list |
-| scripts | qualifier synthesis and its SPICE writer |
+| signoff | the configurations, the locked limits and the pending list |
+| layout | one Magic script a drawn block |
+| records | the configuration of the records that run outside CI |
+| scripts | qualifier synthesis and its SPICE writer, layout pictures, the crossings run, plots and the results table |
 | tests | tests of the measurement code, test cases and planted faults |
 | doc | datasheet, design review and design failures |

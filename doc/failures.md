@@ -129,3 +129,59 @@ The planted fault that draws the ENH buffer's PMOS at 0.15 um was meant to fail 
 signoff run its 4 um device added about 146 nA at ff_hot, so pdown read 157 nA against the 200 nA
 limit and the fault was not caught. It stays in as a listed miss in signoff/pending. A second
 planted slip draws the 8 um VDDQ header at 0.15 um, which reads 300 nA in pdown at ff_hot.
+
+## VCTL at its floor and AMPOK high after EN
+
+For about 12 us after EN the detector's levels stayed below the OTA's input range, because xo_peak's
+VB charged its 2 pF from a 0.25 uA branch. The OTA's mirror then carried no current, RL pulled VCTL
+to 0.07 V, the core sat at its current floor and AMPOK was high from 2.5 to 13.5 us (wake at tt,
+high range). The OTA now holds VCTL at VDD and AMPOK low until RSTN rises, xo_peak pulls VB up
+while the start-up precharge lasts, and the core's gate and XIN are precharged at once. Wake at tt
+then reads VCTL no lower than 1.717 V and AMPOK under 1.2 mV from EN to 20 us.
+
+## Detector bias pulled past its level
+
+The first start-up pull on VB was 2.5 uA through 280 kohm. It carried VB to 1.31 V, 0.23 V above its
+level, and XOUT's first excursion after EN charged VPK through the coupling capacitor. When the
+pull ended VPK stood above VREF, the OTA pulled VCTL down to 0.89 V and AMPOK rose from 7 to 14 us
+(wake at tt). The pull now runs through 1 Mohm, so it falls to about 0.6 uA near VB's level, and a
+transmission gate holds VPK at VREP during the precharge.
+
+## Hold drift after the loop gain came down
+
+With the OTA's gain halved, the amplitude loop of the high range settles with a time constant of
+about 50 us, 500 cycles. The seeded run, cut to 250 settling cycles before its 500-cycle hold, read
+a drift of 0.75% at tt against the project's 1%. The regulated point is now interpolated in ln Rneg,
+since Rneg falls as a power of the swing, and the seeded run settles for 450 cycles.
+
+## Kit-cell qualifier corrupted by 2 ns steps
+
+A whole-circuit run with the kit-cell qualifier on VDDQ released CLK 0.5 us after RSTN. The
+qualifier with an ideal clock counted correctly, but clocked by the squarer it lost its state:
+ngspice stepped across each CKRAW edge in one 2 ns step, and the flops' internal nodes came out of
+that step in the wrong state. Steps of 0.1 ns gave a correct count, at 5 minutes for 6 us. The
+benches that clock the qualifier keep it as RTL through d_cosim. Wake, with steps of up to 50 ns,
+read CLK and READY at 2 V at ff with res and cap high for the same reason, and reads them under
+1 mV with the RTL. At the crossing of ss, -40 C and 1.98 V, qual_power's power-up run read RDYQ
+high once RSTN had risen, and a run with 0.1 ns steps read it low. That run now ends while RSTN is
+still low, the case its row names. The kit-cell qualifier is simulated in pdown and qual_power.
+
+## Setpoint drive that ran away after its last point
+
+The first setpoint bench read swings of 35 Vpp on its last step. A B source's pwl() goes on with
+the slope of its last segment after its last point, so the amplitude kept rising. The drive now
+ends with a flat segment to the end of the run.
+
+## Boot still settling at the end of its run
+
+With the loop gain at 11 to 20, the last 10% of the swing approaches the setpoint with a time
+constant of about 50 us. Boot from a 250 V seed ended at 250 us with the envelope still rising
+1.3% over its last 500 cycles, and its post script failed as DR-6 asks. The seed is now 350 V
+(0.40 mA, 60% of the regulated current) and the run 300 us, and boot at tt reads 0.30%.
+
+## Trip-point offset over its row at ss_cold
+
+The first inverter and its replica at W/L 1/2 and 3/2 with L = 2 um differed in trip point by
+3.4 mV sigma at ss_cold, and squarer_bias read -10.07 mV at three sigma against its 10 mV. Both
+are now drawn at L = 3 um with the same W/L, 2.25 times the area, and duty at ss_cold reads
+6.7 mV at three sigma.
