@@ -15,12 +15,8 @@ VPRE PRES 0 0
 RPRE PRES PRE 1k
 
 * bias emulation, 10 uA into five NB units
-INB VDD NB 10u
-XNB1 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB2 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB3 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB4 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB5 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include benches/include/bias.inc
+XNB VDD NB bench_bias
 
 * XOUT held at 0.47 VDD, so the current in VX is XOUT's short-circuit current
 VX XOUT 0 {0.47*vdd}

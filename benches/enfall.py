@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from xomeasure import MeasurementError, read_wrdata  # noqa: E402
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, motional_arm, series_fs  # noqa: E402
+from xodeck import CRYSTALS, common, motional_arm, released, series_fs  # noqa: E402
 
 FALL = 150e-6
 STOP = 200e-6
@@ -33,11 +33,7 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ g
 
 * released state from the bench
 * The qualifier takes no part in the disable, and d_cosim stops on the step rejections at the EN edge.
-VREL REL0 0 {vdd}
-RREL REL0 RELEASE 1k
-RRDY RDYQ 0 100k
-CCK CKRAW 0 10f
-
+{released(env)}
 .control
 save v(xin) v(xout) v(clk)
 tran {step:.4g} {STOP} 0 {step:.4g}

@@ -10,12 +10,8 @@ VENL ENLS 0 0
 RENL ENLS ENL 1k
 
 * bias emulation, 10 uA into five NB units
-INB VDD NB 10u
-XNB1 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB2 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB3 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB4 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB5 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include benches/include/bias.inc
+XNB VDD NB bench_bias
 
 * XOUT drive through 1 kohm; VSTEP adds an amplitude step for the release run
 VX XS XM SIN(0.85 0.3 10e6)

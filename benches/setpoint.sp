@@ -10,12 +10,8 @@ VENL ENLS 0 0
 RENL ENLS ENL 1k
 
 * bias emulation, 10 uA into five NB units
-INB VDD NB 10u
-XNB1 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB2 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB3 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB4 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB5 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include benches/include/bias.inc
+XNB VDD NB bench_bias
 
 * XOUT at 10 MHz through 1 kohm, four swings of 5 us from 0.77 to 0.98 Vpp
 BX XS 0 V = 0.85 + pwl(time, 0, 0.385, 5u, 0.385, 5.01u, 0.42, 10u, 0.42, 10.01u, 0.455, 15u, 0.455, 15.01u, 0.49, 20u, 0.49) * sin(6.283185307e7 * time)

@@ -24,7 +24,7 @@ from xomeasure import (  # noqa: E402
     unwarp_trapezoidal,
 )
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, motional_arm, series_fs  # noqa: E402
+from xodeck import CRYSTALS, common, motional_arm, released, series_fs  # noqa: E402
 
 # motional current amplitudes of the coarse steps that locate the setpoint at any corner
 COARSE_AMPS = {"hi": [0.45e-3, 0.60e-3, 0.80e-3], "lo": [0.26e-3, 0.35e-3, 0.46e-3]}
@@ -95,11 +95,7 @@ XSENSE SD SG 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 
 
 XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 * release held on so CLK runs into its load
-VREL REL0 0 {float(env['SIGNOFF_VDD'])}
-RREL REL0 RELEASE 1k
-RRDY RDYQ 0 100k
-CCK CKRAW 0 10f
-
+{released(env)}
 .control
 save {saves}
 tran {period / 100:.6g} {len(amps) * step:.9g} 0 {period / 100:.6g}
@@ -178,10 +174,7 @@ def seeded_deck(env, key, point):
     return common(env, crystal, "seeded") + motional_arm(crystal, seed, 1e-9) + f"""
 XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 * release held on, so the run need not count the qualifier's 1024 cycles
-VREL REL0 0 {float(env['SIGNOFF_VDD'])}
-RREL REL0 RELEASE 1k
-RRDY RDYQ 0 100k
-CCK CKRAW 0 10f
+{released(env)}
 .ic {initial}
 
 .control

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from xomeasure import MeasurementError, read_wrdata  # noqa: E402
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
 from xomeasure.waveform import settle_time  # noqa: E402
-from xodeck import CRYSTALS, cosim_qualifier  # noqa: E402
+from xodeck import CRYSTALS, common, cosim_qualifier  # noqa: E402
 
 EN_RISE = 2e-6
 BAND = 0.010
@@ -25,32 +25,10 @@ def wake_deck(env, key):
     crystal = CRYSTALS[key]
     vdd = float(env["SIGNOFF_VDD"])
     # Each range is its own run, since a d_cosim image cannot be run twice in one ngspice session.
-    return f"""* godpierce_xo wake from EN with the crystal at rest, {env['SIGNOFF_CORNER']}
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/circuits/godpierce_xo.spice
-.include {ROOT}/benches/include/board.inc
-.option num_threads=1 method=trap klu
-
-* supplies and pins; EN rises at 2 us with a 5 ns edge
-VDD VDD 0 {vdd}
-VDDB VDDB 0 {vdd}
-XREF VDDB IREF bench_reference
-VEN EN0 0 pwl(0 0 2u 0 2.005u {vdd})
-REN EN0 EN 1k
-VRA RA0 0 {vdd * crystal['range']}
-RRA RA0 RANGE 1k
-CCLK CLK 0 50f
-CRDY READY 0 50f
-
-* static part of the crystal, package and board
-* The motional arm carries no DC. Left in, the EN step would start the oscillation, and the run
-* would measure start-up rather than the bias settling.
-C0 XIN XOUT {crystal['c0']}
-CPA XIN 0 1.5p
-CPB XOUT 0 1.5p
-CAB XIN XOUT 0.5p
-
+    enable = f"pwl(0 0 {EN_RISE} 0 {EN_RISE + 5e-9:.9g} {vdd})"
+    # The motional arm carries no DC. Left in, the EN step would start the oscillation, and the run
+    # would measure start-up rather than the bias settling.
+    return common(env, crystal, "wake from EN with the crystal at rest", enable, overtone=False) + f"""
 * analog blocks as transistors, the qualifier through d_cosim
 * Under this run's steps of up to 50 ns the kit-cell flops lose their state at CKRAW's edges, and
 * the qualifier's own power-up with RSTN low is qual_power's.

@@ -17,11 +17,15 @@ def series_fs(crystal):
     return 1.0 / (2 * math.pi * math.sqrt(crystal["l1"] * crystal["c1"]))
 
 
-def common(env, crystal, title, enable=None):
-    """Header, supplies, pins and the crystal's static part; EN is high unless enable gives its source."""
+def common(env, crystal, title, enable=None, overtone=True):
+    """Header, supplies, pins, the crystal's static part and its third-overtone arm.
+
+    EN is high unless enable gives its source. Without overtone the crystal is its static part
+    alone, which carries no oscillation.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     enable = enable or f"{vdd}"
-    return f"""* godpierce_xo {title}, {env['SIGNOFF_CORNER']}
+    text = f"""* godpierce_xo {title}, {env['SIGNOFF_CORNER']}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT}/circuits/godpierce_xo.spice
@@ -43,10 +47,23 @@ C0 XIN XOUT {crystal['c0']}
 CPA XIN 0 1.5p
 CPB XOUT 0 1.5p
 CAB XIN XOUT 0.5p
+"""
+    if not overtone:
+        return text
+    return text + f"""
 * third-overtone arm
 RM3 XIN M3 {9 * crystal['r1']}
 LM3 M3 M4 {crystal['l1']}
 CM3 M4 XOUT {crystal['c1'] / 9}
+"""
+
+
+def released(env):
+    """The qualifier's outputs from the bench: RELEASE held high, RDYQ low, CKRAW loaded as by its flops."""
+    return f"""VREL REL0 0 {float(env['SIGNOFF_VDD'])}
+RREL REL0 RELEASE 1k
+RRDY RDYQ 0 100k
+CCK CKRAW 0 10f
 """
 
 

@@ -130,7 +130,8 @@ and each is covered by a run that CI makes at every corner.
        because xo_bias's delay node QD decayed only through its resistor chain.
      - high
      - An NMOS on ENL discharges QD at once, and QD's capacitor is doubled, so RSTN rises about
-       3.4 us after EN returns, whatever the length of the pulse.
+       3.4 us after EN returns, whatever the length of the pulse (enpulse at tt, core and
+       detector extracted).
      - enpulse: the analog blocks with the qualifier through d_cosim, oscillating at the
        regulated swing, EN low for 1 us (project rows rstn_after_pulse, clk_quiet_pulse and
        ready_quiet_pulse at every corner)

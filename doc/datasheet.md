@@ -23,7 +23,7 @@ junction areas on every device. The runs that made the figures are named beside 
 
 | Block | Ports | Function |
 |---|---|---|
-| xo_bias | VDD VSS IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN | IREF transmission gate and a five-unit NMOS diode (NB, 2 uA a unit), EN and RANGE buffers, PMOS header and clamp of the logic rail VDDQ, and RSTN, which is low while EN is low and for about 3.4 us after VDDQ has risen, however short the EN-low pulse |
+| xo_bias | VDD VSS IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN | IREF transmission gate and a five-unit NMOS diode (NB, 2 uA a unit), EN and RANGE buffers, PMOS header and clamp of the logic rail VDDQ, and RSTN, which is low while EN is low and for about 3.4 us after VDDQ has risen, however short the EN-low pulse (enpulse at tt, core and detector extracted) |
 | xo_core | VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL PRE | 15 NMOS units of W/L 4/0.5 on one gate node, 3 pF gate coupling, 1 Mohm gate bias from VGB shorted while PRE is high, PMOS sources of 15 units (11 in the low range), current control from VCTL between a floor of 0.33 uA and a cap of 6 uA a unit, 1 Mohm XIN bias, pin clamps; drawn |
 | xo_servo | VDD VSS XOUT XIN NB ENH ENL RSTN VGB PRE PREB | PI amplifier that holds XOUT's mean at 0.47 VDD through VGB; while RSTN is low it makes PRE, precharges VGB to a one-unit replica and drives XIN to 0.47 VDD |
 | xo_capbank | VSS XIN XOUT RNGL | 14 pF fixed and 6 pF switched MIM on each pin |
@@ -66,6 +66,8 @@ wire. `make layout` writes their GDS into build/layout. Each has its own configu
 Magic's full rules), LVS with netgen, extraction of capacitance only, and one row on the block
 alone at tt, ss_cold and ff_hot. The models configuration simulates both blocks from their
 extracted netlists in every bench.
+
+Areas are from the `signoff run` of each block's configuration in `.ci/run`, on the drawn layout.
 
 | Block | Area | Matching | Own row |
 |---|---|---|---|

@@ -156,12 +156,14 @@ since Rneg falls as a power of the swing, and the seeded run settles for 450 cyc
 
 ## Kit-cell qualifier corrupted by 2 ns steps
 
-A whole-circuit run with the kit-cell qualifier on VDDQ released CLK 0.5 us after RSTN. The
+A whole-circuit run at tt with the kit-cell qualifier on VDDQ, core and detector extracted, released
+CLK 0.5 us after RSTN. The
 qualifier with an ideal clock counted correctly, but clocked by the squarer it lost its state:
 ngspice stepped across each CKRAW edge in one 2 ns step, and the flops' internal nodes came out of
 that step in the wrong state. Steps of 0.1 ns gave a correct count, at 5 minutes for 6 us. The
 benches that clock the qualifier keep it as RTL through d_cosim. Wake, with steps of up to 50 ns,
-read CLK and READY at 2 V at ff with res and cap high for the same reason, and reads them under
+read CLK and READY at 2 V at ff with res and cap high (crossings, core and detector extracted) for
+the same reason, and reads them under
 1 mV with the RTL. At the crossing of ss, -40 C and 1.98 V, qual_power's power-up run read RDYQ
 high once RSTN had risen, and a run with 0.1 ns steps read it low. That run now ends while RSTN is
 still low, the case its row names. The kit-cell qualifier is simulated in pdown and qual_power.
@@ -175,8 +177,8 @@ ends with a flat segment to the end of the run.
 ## Boot still settling at the end of its run
 
 With the loop gain at 11 to 20, the last 10% of the swing approaches the setpoint with a time
-constant of about 50 us. Boot from a 250 V seed ended at 250 us with the envelope still rising
-1.3% over its last 500 cycles, and its post script failed as DR-6 asks. The seed is now 350 V
+constant of about 50 us. Boot from a 250 V seed (tt, core and detector extracted) ended at 250 us
+with the envelope still rising 1.3% over its last 500 cycles, and its post script failed as DR-6 asks. The seed is now 350 V
 (0.40 mA, 60% of the regulated current) and the run 300 us, and boot at tt reads 0.30%.
 
 ## Trip-point offset over its row at ss_cold
@@ -185,3 +187,38 @@ The first inverter and its replica at W/L 1/2 and 3/2 with L = 2 um differed in 
 3.4 mV sigma at ss_cold, and squarer_bias read -10.07 mV at three sigma against its 10 mV. Both
 are now drawn at L = 3 um with the same W/L, 2.25 times the area, and duty at ss_cold reads
 6.7 mV at three sigma.
+
+## Loop gain under its row at ss_cold
+
+With 59 kohm of degeneration a side, the OTA's gain fell to 6.3 and steady at ss_cold (core and
+detector extracted) read a loop gain of 8.8 in the high range against the project's 10. The
+degeneration is now 40 kohm a side, and steady reads 10.7 to 20.4 over the corners.
+
+## Fine drive window below R1 at ss_cold
+
+The OTA's lower gain moved the loop's settling, so the coarse steps no longer placed the crossing
+6 to 10% high. At ss_cold (core and detector extracted) the low range's fine steps all read above
+R1 (177, 132 and 89 ohm against 80) and steady needed a retry. The fine window now spans 0.90 to
+1.02 of the coarse crossing, and steady brackets R1 on its first window at every corner.
+
+## Servo crossover at ss, 85 C, 1.62 V
+
+The crossings read the servo's crossover at 30 kHz at ss, 85 C, 1.62 V (core and detector
+extracted), under the 35 kHz of servo_crossover. The servo's 120 nA tail set its Gm. The tail is
+now 160 nA, and the crossover there is 42.8 kHz with a phase margin of 76.5 deg. The least margin
+over the crossings is 63.1 deg, at ss, -40 C, 1.98 V.
+
+## Detector coupling corner at ff with res and cap high
+
+The crossings read the detector's coupling corner at 0.478 MHz at ff with res and cap high (detector
+extracted), under the project's 0.5 MHz. Each leg of the 4-leg resistor to GATE went from 141 to
+130 um, which centres the corner between its limits: 0.52 MHz there and 0.97 MHz at ss with res
+and cap low.
+
+## No release in the pulse run at ss_cold
+
+The first enpulse at ss_cold (core and detector extracted) seeded the crystal at 0.57 mA and ran
+125 us. The swing before the pulse was only 0.61 Vpp, AMPOK rose late after EN returned, and CLK
+was not released within the run, so its rows had no value. The seed is now 0.79 mA and the run
+135 us, and CLK comes 1120 cycles after EN returns at ss_cold.
+
