@@ -11,7 +11,7 @@ RQ VQS VDDQ 20
 * CKRAW at 10 MHz once altered, 2 ns edges
 VCK CKS 0 PULSE(0 0 25n 2n 2n 48n 100n)
 RCK CKS CKRAW 1k
-VRS RSS 0 PWL(0 0 5u 0 5.002u 0)
+VRS RSS 0 0
 RRS RSS RSTN 1k
 VAM AMS 0 0
 RAM AMS AMPOK 1k
@@ -35,8 +35,8 @@ echo "ipd_logic_na = $&ipd_logic_na"
 set rail = $&vddq_v
 
 * power-up: rail from 0 to VDD over 2 us with RSTN low and CKRAW running, AMPOK low
-* The run ends at 5 us, before RSTN would rise. Clocked by 1 ns steps after the reset, the
-* kit-cell flops can lose their state at a crossing; they hold it at 0.1 ns.
+* RSTN stays low, the case of the row. Once the reset ends, 1 ns steps across CKRAW's edges can
+* leave the kit-cell flops in a wrong state at a crossing, which 0.1 ns steps do not.
 alter @VQ[pwl] = [ 0 0 2u $rail ]
 alter @VCK[pulse] = [ 0 $rail 25n 2n 2n 48n 100n ]
 tran 1n 5u
