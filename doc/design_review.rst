@@ -173,5 +173,5 @@ and each is covered by a run that CI makes at every corner.
      - steady's seeded run holds RELEASE on and lasts 950 cycles instead of counting the
        qualifier's 1024, boot starts from a seed at 60% of the regulated current, duty's samples
        last 3 to 4 us with steps of 500 points a cycle, and the enfall record left CI.
-     - .ci/run prints its wall time and CPU time, 20 min 36 s and 115 min 42 s on 8 cores on a
+     - .ci/run prints its wall time and CPU time, 21 min 26 s and 122 min 45 s on 8 cores on a
        clean clone
