@@ -148,5 +148,6 @@ with xo_core and xo_peak extracted and the other blocks from their schematics.
 
 In the `.ci/run` on 8 cores, steady took about 13 minutes a corner with its three corners side by
 side and all other benches running, and boot about 15 minutes at tt. The whole run took about
-21 minutes of wall time and 123 CPU-minutes. Alone, `signoff sim` of steady used 15 CPU-minutes at ff_hot and boot
-12.5 CPU-minutes at tt. The steady bench is allowed 60 minutes, boot 60, wake and enpulse 20.
+21 minutes of wall time and 123 CPU-minutes. Alone, `signoff sim` of steady used 15 CPU-minutes
+at ff_hot and boot 12.5 CPU-minutes at tt. The steady bench is allowed 60 minutes, boot 60, wake
+and enpulse 20.
