@@ -4,11 +4,11 @@ SIM := signoff sim $(CONFIG)
 BENCHES := rneg steady duty wake dcloop pdown boot enpulse
 PYTHON ?= python3
 
-.PHONY: all build layout test pytest signoff $(BENCHES) enfall qualifier qualifier-sim clean
+.PHONY: all build layout model test pytest signoff $(BENCHES) enfall flow qualifier qualifier-sim clean
 
 all: build
 
-build: qualifier layout
+build: qualifier layout model
 
 # drawn blocks: each Magic script writes its GDS into build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -19,6 +19,15 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	$(MAGIC) $<
+
+# start-up model: Verilog-A compiled by OpenVAF
+MODELS := xo_core_model xo_loop_model
+
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -42,6 +51,10 @@ qualifier-sim: qualifier
 # one bench at the typical corner
 $(BENCHES): build
 	$(SIM) $@ --corner tt
+
+# stock OpenROAD flow of the qualifier, outputs in build/flow
+flow:
+	bash benches/flow.sh
 
 # EN falling while oscillating, at the two far corners, recorded in doc/
 enfall: build

@@ -41,7 +41,13 @@ VRA RA0 0 {vdd * crystal['range']}
 RRA RA0 RANGE 1k
 CCLK CLK 0 50f
 CRDY READY 0 50f
+"""
+    return text + crystal_static(crystal, overtone)
 
+
+def crystal_static(crystal, overtone=True):
+    """The crystal's static part with package and board, and its third-overtone arm."""
+    text = f"""
 * static part of the crystal, package and board
 C0 XIN XOUT {crystal['c0']}
 CPA XIN 0 1.5p

@@ -5,6 +5,9 @@
 // away from the rising edges, as asynchronous inputs would. It counts CKRAW
 // rising edges from each input step to RELEASE and holds them to the design's
 // latency: two synchroniser edges and 1024 counted edges, then a falling edge.
+// A cycle-level reference model runs beside the design, and RELEASE and RDYQ are
+// compared with it after every CKRAW edge. The summary gives failed checks and
+// model mismatches together as "failures = N".
 module tb_xo_qualifier;
 
     localparam real PERIOD_NS = 100.0;
@@ -19,10 +22,9 @@ module tb_xo_qualifier;
 
     int passed = 0;
     int failed = 0;
+    int mismatches = 0;
     int rising_edges = 0;
     int gated_edges = 0;
-    int output_errors = 0;
-    bit outputs_checked = 1'b0;
 
     xo_qualifier dut (
         .CKRAW   (CKRAW),
@@ -48,16 +50,46 @@ module tb_xo_qualifier;
         end
     endtask
 
-    // no X after reset, RDYQ equal to RELEASE
-    // Icarus 13 gives $isunknown of a concatenation as 1, so each bit is compared alone.
+    // reference model
+    // It follows the specified sequence edge by edge: SYNC_EDGES rising edges out of reset, AMPOK
+    // seen SYNC_EDGES edges late, COUNTED_EDGES edges with AMPOK high, cleared by a low AMPOK and
+    // frozen once done, then RELEASE on the next falling edge.
+    int       model_reset_edges = 0;
+    bit [1:0] model_ampok = '0;
+    int       model_count = 0;
+    bit       model_done = 1'b0;
+    bit       model_release = 1'b0;
+
+    always @(posedge CKRAW or negedge RSTN) begin
+        if (!RSTN) begin
+            model_reset_edges = 0;
+            model_ampok = '0;
+            model_count = 0;
+            model_done = 1'b0;
+        end else if (model_reset_edges < SYNC_EDGES) begin
+            model_reset_edges++;
+        end else begin
+            if (!model_done) begin
+                model_count = model_ampok[1] ? model_count + 1 : 0;
+                model_done = (model_count == COUNTED_EDGES);
+            end
+            model_ampok = {model_ampok[0], AMPOK};
+        end
+    end
+
+    always @(negedge CKRAW or negedge RSTN) begin
+        if (!RSTN) model_release = 1'b0;
+        else       model_release = model_release | model_done;
+    end
+
+    // outputs against the model
+    // Each sample is a quarter period after a CKRAW edge, and an x or z output is a mismatch.
     always @(CKRAW) begin
-        if (outputs_checked) begin
-            if ((RELEASE !== 1'b0 && RELEASE !== 1'b1) || (RDYQ !== 1'b0 && RDYQ !== 1'b1)) begin
-                output_errors++;
-                if (output_errors <= 10) $display("FAIL at %0t ns: output unknown", $time);
-            end else if (RELEASE !== RDYQ) begin
-                output_errors++;
-                if (output_errors <= 10) $display("FAIL at %0t ns: RDYQ differs from RELEASE", $time);
+        #(PERIOD_NS / 4);
+        if (RELEASE !== model_release || RDYQ !== model_release) begin
+            mismatches++;
+            if (mismatches <= 10) begin
+                $display("MISMATCH at %0t ns: RELEASE %b, RDYQ %b, model %b", $time, RELEASE, RDYQ, model_release);
             end
         end
     end
@@ -107,7 +139,6 @@ module tb_xo_qualifier;
         // power-up under reset
         #(3 * PERIOD_NS);
         check(RELEASE === 1'b0 && RDYQ === 1'b0, "outputs low under reset with CKRAW running");
-        outputs_checked = 1'b1;
         wait_quiet_point();
         RSTN = 1'b1;
         repeat (10) @(posedge CKRAW);
@@ -169,14 +200,15 @@ module tb_xo_qualifier;
         check(edges == 2 * SYNC_EDGES + COUNTED_EDGES, $sformatf("reset mid-count restarts the count: release after %0d edges", edges));
         check(on_falling_edge, "release on a falling edge after a reset");
 
-        check(output_errors == 0, $sformatf("outputs known and equal on every edge: %0d errors", output_errors));
         summary();
     end
 
     // A failure ends the run with a non-zero exit code for make.
+    // With +figures the run always ends normally and its failures line is the verdict, as sign-off reads it.
     task automatic summary();
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "xo_qualifier bench failed");
+        $display("%0d checks passed, %0d failed, %0d model mismatches", passed, failed, mismatches);
+        $display("failures = %0d", failed + mismatches);
+        if (failed + mismatches != 0 && !$test$plusargs("figures")) $fatal(1, "xo_qualifier bench failed");
         $finish;
     endtask
 

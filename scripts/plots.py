@@ -57,12 +57,67 @@ def rneg_plot(runs, out):
     fig.savefig(out)
 
 
+def printed(log, name):
+    """The value printed as 'name = number' in a bench's log."""
+    for line in Path(log).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise ValueError(f"{log} prints no {name}")
+
+
+def model_plot(run, out):
+    taus = {"hi": 0.7035e-3, "lo": 2.11e-3}
+    log = run / "command.log"
+    fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for key, color in (("hi", "tab:blue"), ("lo", "tab:orange")):
+        data = read_wrdata(run / f"envelope_{key}.dat")
+        axis.semilogy(data["time"] / taus[key], 2 * data["v(env)"], color=color, label=f"{key} range")
+        axis.axvline(printed(log, f"ampok_model_{key}_tau"), color=color, linestyle=":")
+        axis.axvline(printed(log, f"startup_{key}_tau"), color=color, linestyle="--")
+    axis.axvline(10, color="red", linewidth=1, label="limit, 10 tau")
+    axis.set_xlim(0, 10.5)
+    axis.set_ylim(1e-9, 3)
+    axis.set_xlabel("time from EN (motional time constants)")
+    axis.set_ylabel("XOUT envelope (Vpp)")
+    axis.set_title("Start-up from 1 uV at XOUT, model, ss_cold (AMPOK dotted, release dashed)", fontsize=9)
+    axis.legend(loc="lower right", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def duty_plot(runs, out):
+    fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for position, (corner, logs) in enumerate(runs.items()):
+        for key, marker, shift in (("hi", "o", -0.12), ("lo", "s", 0.12)):
+            values = [printed(log, f"duty_{key}_pct") for log in logs]
+            axis.plot(np.full(len(values), position + shift), values, marker, alpha=0.6,
+                      label=f"{key} range" if position == 0 else None,
+                      color="tab:blue" if key == "hi" else "tab:orange")
+    axis.axhline(45, color="red", linewidth=1)
+    axis.axhline(55, color="red", linewidth=1)
+    axis.set_xticks(range(len(runs)), list(runs))
+    axis.set_ylim(44, 56)
+    axis.set_ylabel("CLK duty (%)")
+    axis.set_title("CLK duty, worse of 0.6 and 1.2 Vpp at XIN, each mismatch sample, schematic", fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main():
-    spec = ROOT / "build/signoff/godpierce_xo/spec"
+    # the spec folder of a godpierce_xo run, this checkout's by default
+    spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/godpierce_xo/spec"
     out = ROOT / "doc"
     boot_plot(spec / "boot/tt", out / "boot_hi_tt.png")
     runs = {corner: spec / "steady" / corner for corner in ("tt", "ss_cold", "ff_hot")}
     rneg_plot({corner: run for corner, run in runs.items() if (run / "command.log").is_file()}, out / "rneg_swing.png")
+    model_plot(spec / "model/ss_cold", out / "model_startup.png")
+    samples = {}
+    for folder in sorted((spec / "duty").iterdir()):
+        corner = next(name for name in ("tt", "ss_cold", "ff_hot") if folder.name.startswith(name))
+        samples.setdefault(corner, []).append(folder / "post.log")
+    duty_plot(samples, out / "duty_samples.png")
 
 
 if __name__ == "__main__":

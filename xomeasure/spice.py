@@ -43,8 +43,12 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(deck_text, folder, name, timeout=3600):
-    """Write and run one deck in folder; return its figures, or raise on any ngspice error."""
+def run_deck(deck_text, folder, name, timeout=3600, may_fail=()):
+    """Write and run one deck in folder; return its figures, or raise on any ngspice error.
+
+    A measure named in may_fail may fail without voiding the run; the deck gives it a value
+    beforehand that the caller reads as not found.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -59,8 +63,11 @@ def run_deck(deck_text, folder, name, timeout=3600):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "fatal error" in text.lower():
         raise MeasurementError(f"ngspice failed on {deck}, see {log}")
+    allowed = tuple(f"error: measure  {measure.lower()} " for measure in may_fail)
     for line in text.splitlines():
         lowered = line.lower()
+        if allowed and lowered.startswith(allowed):
+            continue
         if lowered.startswith("error") or "singular matrix" in lowered or "timestep too small" in lowered:
             raise MeasurementError(f"ngspice reported '{line.strip()}' in {log}")
     return parse_figures(text)

@@ -1,0 +1,61 @@
+"""Fits, crossings and the loop parts of the start-up model bench."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from model import bessel_ratio, crossing, tanh_fit  # noqa: E402
+from xomeasure import MeasurementError  # noqa: E402
+
+
+def test_tanh_fit_recovers_a_rising_transfer():
+    x = np.linspace(0, 1.8, 91)
+    y = 5e-6 + 95e-6 * 0.5 * (1 + np.tanh((x - 0.9) / 0.3))
+    fit = tanh_fit(x, y, rising=True)
+    # the ends of the sweep sit just inside the rails, so the fit is close, not exact
+    assert fit["mid"] == pytest.approx(0.9, abs=0.01)
+    assert fit["width"] == pytest.approx(0.3, rel=0.05)
+    assert fit["error"] < 0.02
+
+
+def test_tanh_fit_recovers_a_falling_transfer():
+    x = np.linspace(-0.3, 0.3, 301)
+    y = 0.4 + 1.3 * 0.5 * (1 - np.tanh((x + 0.04) / 0.07))
+    fit = tanh_fit(x, y, rising=False)
+    assert fit["mid"] == pytest.approx(-0.04, abs=0.002)
+    assert fit["width"] == pytest.approx(0.07, rel=0.02)
+
+
+def test_tanh_fit_refuses_a_flat_transfer():
+    with pytest.raises(MeasurementError):
+        tanh_fit(np.linspace(0, 1, 11), np.ones(11), rising=True)
+
+
+def test_crossing_between_steps():
+    assert crossing([0.80, 0.85, 0.90], [60.0, 45.0, 30.0], 40.0) == pytest.approx(0.8667, abs=1e-4)
+
+
+def test_crossing_beyond_the_steps():
+    # 60 to 50 ohm over the first two steps reaches 40 ohm at 0.9
+    assert crossing([0.80, 0.85, 0.88], [60.0, 50.0, 45.0], 40.0) == pytest.approx(0.91, abs=1e-9)
+
+
+def test_bessel_ratio_against_tables():
+    # I1(1)/I0(1) = 0.5651591/1.2660659, I1(5)/I0(5) = 24.335642/27.239872
+    ratio, _ = bessel_ratio(np.array([1.0, 5.0]))
+    assert ratio == pytest.approx([0.446390, 0.893383], abs=1e-5)
+
+
+def test_bessel_log_slope_numerically():
+    x = 3.0
+    step = 1e-5
+    ratio_low, _ = bessel_ratio(np.array([x - step]))
+    ratio_high, _ = bessel_ratio(np.array([x + step]))
+    expected = x * (math.log(ratio_high[0]) - math.log(ratio_low[0])) / (2 * step)
+    _, slope = bessel_ratio(np.array([x]))
+    assert slope[0] == pytest.approx(expected, rel=1e-5)
