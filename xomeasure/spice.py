@@ -51,7 +51,12 @@ def run_deck(deck_text, folder, name, timeout=3600, may_fail=()):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # Two threads can share a folder, so the settings file is replaced whole and only when it differs.
+    spiceinit = folder / ".spiceinit"
+    if not spiceinit.is_file() or spiceinit.read_text() != SPICEINIT:
+        staging = folder / f".spiceinit.{name}"
+        staging.write_text(SPICEINIT)
+        staging.replace(spiceinit)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"

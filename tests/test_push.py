@@ -1,0 +1,64 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from push import phase_frequency, snapshot, supply_state  # noqa: E402
+from xomeasure import MeasurementError  # noqa: E402
+
+
+def drifting_sine(freq, cycles, points=400):
+    """A sine whose level and amplitude drift over the run, as XIN's do while the loops settle."""
+    t = np.linspace(0, cycles / freq, cycles * points + 1)
+    level = 0.8 + 0.05 * t / t[-1]
+    amplitude = 0.4 * (1 + 0.02 * t / t[-1])
+    return t, level + amplitude * np.cos(2 * math.pi * freq * t + 0.3)
+
+
+@pytest.mark.parametrize("offset", [720e-6, -300e-6])
+def test_phase_frequency_of_a_drifting_sine(offset):
+    t, v = drifting_sine(10e6 * (1 + offset), 120)
+    measured = phase_frequency(t, v, 10e6, 20e-7, 10)
+    assert (measured / 10e6 - 1) == pytest.approx(offset, abs=0.1e-6)
+
+
+def test_phase_frequency_needs_three_windows():
+    t, v = drifting_sine(10e6, 25)
+    with pytest.raises(MeasurementError):
+        phase_frequency(t, v, 10e6, 0, 10)
+
+
+def test_snapshot_takes_the_last_trough():
+    # C1's voltage sampled at T/25 with its troughs between samples; XIN is at its crest there
+    freq = 10e6
+    t = np.arange(0, 3.0 / freq, 1 / (25 * freq))
+    phase = 2 * math.pi * freq * t - 0.1
+    arm = -580 * np.cos(phase)
+    levels = {"xin": 0.8 + 0.4 * np.cos(phase), "vctl": 0.7 + 0.01 * t / t[-1]}
+    instant, trough, values = snapshot(t, arm, levels)
+    assert instant == pytest.approx((2 + 0.1 / (2 * math.pi)) / freq, abs=2e-11)
+    assert trough == pytest.approx(-580, rel=2e-3)
+    assert values["xin"] == pytest.approx(1.2, abs=2e-3)
+    assert values["vctl"] == pytest.approx(0.7 + 0.01 * instant / t[-1], abs=1e-6)
+
+
+def test_snapshot_fails_without_a_trough():
+    t = np.linspace(0, 1e-7, 30)
+    with pytest.raises(MeasurementError):
+        snapshot(t, np.linspace(0, 1, 30), {"xin": np.zeros(30)})
+
+
+def test_supply_state_moves_the_pins_to_the_scaled_mean():
+    values = {"xin": 1.2, "xout": 0.4, "xdut.xbank.bo": 0.05, "xdut.xservo.f": 0.81, "xdut.vctl": 0.7}
+    means = {"xin": 0.76, "xout": 0.82}
+    for vdd, target in ((1.62, 0.738), (1.98, 0.902)):
+        state = supply_state(values, means, vdd)
+        assert state["xin"] == pytest.approx(1.2 - 0.76 + target)
+        assert state["xout"] == pytest.approx(0.4 - 0.82 + target)
+        assert state["xdut.xbank.bo"] == pytest.approx(0.05 - 0.82 + target)
+        assert state["xdut.xservo.f"] == pytest.approx(0.81 * vdd / 1.8)
+        assert state["xdut.vctl"] == 0.7

@@ -222,3 +222,21 @@ The first enpulse at ss_cold (core and detector extracted) seeded the crystal at
 was not released within the run, so its rows had no value. The seed is now 0.79 mA and the run
 135 us, and CLK comes 1120 cycles after EN returns at ss_cold.
 
+
+## Model regulated at 1.7 times the transistors' core current
+
+The first cut of the start-up model took the pins' conductance at full gain as a fixed load. At
+tt that is 44 uS on XOUT in the high range, of which 15.7 uS is the core's own output conductance
+at 100 uA, and it cost the model about 40 ohm of negative resistance. The model then regulated
+only with 34 uA in the core, where the transistors use about 20 uA, and its swing sat 6.9% under
+theirs. The core's output conductance now scales with its current in the model, and the pins keep
+only the rest. The swing error at tt is 5.5% (high) and 5.0% (low).
+
+## Loop linearised without the circuit's losses
+
+The first linearisation of the amplitude loop took the envelope as tau s u = m - u, which holds
+only when the core's gross negative resistance equals R1. With the losses of the pins the gross
+figure at the regulated point is 53 ohm at tt (high range) against R1 of 40 ohm, which moves the
+envelope pole and the crossover by that ratio. The envelope now takes its slopes against the
+current and the swing from the model's own pin network at the regulated point.
+
