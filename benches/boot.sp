@@ -15,13 +15,13 @@ RRA RA0 RANGE 1k
 CCLK CLK 0 50f
 CRDY READY 0 50f
 
-* crystal, its motional arm seeded with 350 V on C1, released at EN
-* Through sqrt(L1/C1) = 884 kohm that rings at 0.40 mA, about 60% of the regulated motional
-* current of about 0.64 mA, so the core still starts at full current and grows into regulation.
+* crystal, its motional arm seeded with 55 V on C1, released at EN
+* Through sqrt(L1/C1) = 884 kohm that rings at 62 uA, under 10% of the regulated motional current
+* of about 0.65 mA, so the swing starts under 10% of the regulated swing.
 RM1 XIN M1 40
 LM1 M1 M2 14.07m
 CM1 M2 M5 18f
-VSEED M5 XOUT pwl(0 350 2u 350 2.01u 0)
+VSEED M5 XOUT pwl(0 55 2u 55 2.01u 0)
 RM3 XIN M3 360
 LM3 M3 M4 14.07m
 CM3 M4 XOUT 2f
@@ -36,7 +36,9 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ g
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 300u 0 2n
+* Steps of T/25 keep the swing, since the trapezoidal rule loses no amplitude. They shift the
+* frequency by about -0.5%, which this run does not measure.
+tran 4n 420u 0 4n
 wrdata boot.dat v(xout) v(xin) v(clk) v(ampok)
 .endc
 .end

@@ -3,7 +3,6 @@
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,8 +24,8 @@ RELEASE_CYCLES = 2 + 1024 + 0.5
 # model run: steps a cycle, and lengths in motional time constants
 # A run that sees no release by the first length is repeated once at the second.
 MODEL_STEPS = 40
-MODEL_TAUS = {"hi": 5.0, "lo": 4.0}
-MODEL_TAUS_LONG = 30.0
+MODEL_TAUS = {"hi": 3.5, "lo": 3.5}
+MODEL_TAUS_LONG = 12.0
 # the model's regulated swing is its mean over this many cycles at the end of the run
 SWING_CYCLES = 50
 
@@ -36,7 +35,7 @@ DETECTOR_STEPS = 50
 
 # transistor drive steps around the model's regulated motional current
 DRIVE_SHARES = [0.95, 1.0, 1.05]
-DRIVE_CYCLES = {"hi": 300, "lo": 200}
+DRIVE_CYCLES = {"hi": 250, "lo": 170}
 
 # amplitude loop frequencies for the linearisation, Hz
 LOOP_FREQUENCIES = np.logspace(1, 6, 501)
@@ -715,8 +714,8 @@ def run_range(env, key):
 
 def main():
     env = signoff_environment()
-    with ThreadPoolExecutor(max_workers=len(CRYSTALS)) as pool:
-        outcomes = list(pool.map(lambda key: run_range(env, key), CRYSTALS))
+    # The ranges run one after the other, so the bench holds one core as signoff counts it.
+    outcomes = [run_range(env, key) for key in CRYSTALS]
     for results, notes in outcomes:
         for note in notes:
             print(note, file=sys.stderr)

@@ -2,7 +2,6 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -241,23 +240,21 @@ def run_supply(env, key, vdd, values, means, seed):
 
 
 def run_range(env, key):
-    # Each run has a folder of its own, since run_deck rewrites the folder's .spiceinit as it starts.
+    # each run in a folder of its own
     folder = Path(env["SIGNOFF_DIR"]) / f"push_state_{key}"
     run_deck(state_deck(dict(env, SIGNOFF_VDD=f"{NOMINAL}"), key), folder, f"push_state_{key}")
     values, means, arm = read_state(folder, key)
     # C1 holds its trough voltage through the seed source, and the pins hold their own.
     seed = values["xin"] - values["xout"] - arm
 
-    with ThreadPoolExecutor(max_workers=len(SUPPLIES)) as pool:
-        runs = list(pool.map(lambda vdd: run_supply(env, key, vdd, values, means, seed), SUPPLIES))
+    runs = [run_supply(env, key, vdd, values, means, seed) for vdd in SUPPLIES]
     return values, seed, dict(zip(SUPPLIES, runs))
 
 
 def main():
     env = signoff_environment()
-    # The ranges share nothing, so they run side by side, each with its three supplies in parallel.
-    with ThreadPoolExecutor(max_workers=len(CRYSTALS)) as pool:
-        outcomes = dict(zip(CRYSTALS, pool.map(lambda key: run_range(env, key), CRYSTALS)))
+    # The runs go one after the other, so the bench holds one core as signoff counts it.
+    outcomes = {key: run_range(env, key) for key in CRYSTALS}
 
     for key, (state, seed, runs) in outcomes.items():
         fs = series_fs(CRYSTALS[key])

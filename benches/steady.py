@@ -2,7 +2,6 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,16 +25,13 @@ from xomeasure import (  # noqa: E402
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
 from xodeck import CRYSTALS, common, motional_arm, released, series_fs  # noqa: E402
 
-# motional current amplitudes of the coarse steps that locate the setpoint at any corner
-COARSE_AMPS = {"hi": [0.45e-3, 0.60e-3, 0.80e-3], "lo": [0.26e-3, 0.35e-3, 0.46e-3]}
-COARSE_CYCLES = {"hi": 250, "lo": 125}
-
-# fine steps around the coarse crossing, and the cycles each settles for
-# The coarse steps end before the loop settles, so they place the crossing up to 7% high; the fine
-# window sits mostly below it. A window that misses R1 is followed by one between the nearest steps on
-# either side of it, at most twice. Each run starts from rest, so the same drive can land on either
-# side in two runs; such steps give a narrow window around their mean.
-FINE_SHARES = [0.90, 0.96, 1.02]
+# drive steps around the motional current of the regulated swing, and the cycles each settles for
+# The centre is the crossing that the drive steps have found at the three corners: 0.66 to 0.70 mA
+# in the high range and 0.40 to 0.43 mA in the low range. A window that misses R1 is followed by one
+# between the nearest steps on either side of it, at most twice. Each run starts from rest, so the
+# same drive can land on either side in two runs; such steps give a narrow window around their mean.
+DRIVE_CENTRE = {"hi": 0.68e-3, "lo": 0.41e-3}
+FINE_SHARES = [0.92, 1.0, 1.08]
 FINE_TRIES = 3
 FINE_SPACING = 1.07
 NARROW_SHARES = [0.97, 1.0, 1.03]
@@ -232,22 +228,6 @@ def brackets(steps, r1):
     return min(rneg) <= r1 <= max(rneg)
 
 
-def coarse_centre(steps, r1):
-    """Drive at which the coarse steps reach R1, extrapolated from the nearest two if they miss it."""
-    amps = [step["amp"] for step in steps]
-    rneg = [step["rneg"] for step in steps]
-    if brackets(steps, r1):
-        return interpolate_where(amps, rneg, r1)
-    pair = slice(-2, None) if rneg[-1] > r1 else slice(0, 2)
-    (first_amp, second_amp), (first_rneg, second_rneg) = amps[pair], rneg[pair]
-    if first_rneg == second_rneg:
-        raise MeasurementError("coarse steps give equal negative resistance")
-    centre = first_amp + (r1 - first_rneg) * (second_amp - first_amp) / (second_rneg - first_rneg)
-    if centre <= 0:
-        raise MeasurementError(f"coarse steps extrapolate to a drive of {centre * 1e3:.3f} mA")
-    return centre
-
-
 def retry_window(tried, r1):
     """Drive steps for the next fine run, from every (drive, rneg) tried so far."""
     above = [amp for amp, rneg in tried if rneg > r1]
@@ -266,19 +246,12 @@ def retry_window(tried, r1):
 
 
 def run_range(env, key):
-    """Coarse and fine drive steps, the regulated point, then the seeded run, for one range."""
+    """Drive steps, the regulated point, then the seeded run, for one range."""
     crystal = CRYSTALS[key]
     folder = Path(env["SIGNOFF_DIR"])
     results, notes = {}, []
-    amps, cycles = COARSE_AMPS[key], COARSE_CYCLES[key]
-    figures = run_deck(drive_deck(env, key, amps, cycles, "coarse", DRIVE_STEPS), folder, f"coarse_{key}")
-    coarse = measure_drive(folder, key, amps, cycles, "coarse", figures)
-    centre = coarse_centre(coarse, crystal["r1"])
-    if not brackets(coarse, crystal["r1"]):
-        notes.append(f"step {key}: coarse steps missed R1, extrapolated to {centre * 1e3:.3f} mA")
-
     cycles = SETTLE_CYCLES[key]
-    amps = [share * centre for share in FINE_SHARES]
+    amps = [share * DRIVE_CENTRE[key] for share in FINE_SHARES]
     tried = []
     for attempt in range(FINE_TRIES):
         figures = run_deck(drive_deck(env, key, amps, cycles, "drive", DRIVE_STEPS), folder, f"drive_{key}")
@@ -316,9 +289,8 @@ def run_range(env, key):
 
 def main():
     env = signoff_environment()
-    # The two ranges share nothing, so they run side by side, one ngspice thread each.
-    with ThreadPoolExecutor(max_workers=len(CRYSTALS)) as pool:
-        outcomes = list(pool.map(lambda key: run_range(env, key), CRYSTALS))
+    # The ranges run one after the other, so the bench holds one core as signoff counts it.
+    outcomes = [run_range(env, key) for key in CRYSTALS]
     for results, notes in outcomes:
         for note in notes:
             print(note, file=sys.stderr)

@@ -1,7 +1,6 @@
 """Wake from EN with the crystal at rest: settling, start-up levels and the pins before release."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,8 +51,8 @@ def run_range(env, key):
 def main():
     env = signoff_environment()
     vdd = float(env["SIGNOFF_VDD"])
-    with ThreadPoolExecutor(max_workers=len(CRYSTALS)) as pool:
-        records = dict(zip(CRYSTALS, pool.map(lambda key: run_range(env, key), CRYSTALS)))
+    # The ranges run one after the other, so the bench holds one core as signoff counts it.
+    records = {key: run_range(env, key) for key in CRYSTALS}
 
     worst, sag, ampok_high = 0.0, 0.0, 0.0
     early = {"clk": 0.0, "ready": 0.0, "release": 0.0}

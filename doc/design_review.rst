@@ -51,25 +51,28 @@ and each is covered by a run that CI makes at every corner.
        offsets set the duty.
      - high
      - AMPOK from xo_ota; the qualifier counts only while synchronised AMPOK is high.
-     - qualifier testbench; boot prints the swing at the first CLK edge (project row release_swing)
+     - qual (the qualifier's bench against its reference model, and the planted AMPOK synchroniser
+       bypass); boot prints the swing at the first CLK edge (project row release_swing); the model
+       counts from AMPOK
    * - DR-6
      - A boot run that ends at release reads a swing that is still growing.
      - medium
-     - boot runs 300 us from a seed at 60% of the regulated current, and fails unless the
+     - boot runs 420 us from a seed under 10% of the regulated swing, and fails unless the
        envelope moves less than 1% over its last 500 cycles.
      - boot at tt
    * - DR-7
      - Poles at three times the amplitude loop's crossover leave 55 to 59 degrees.
      - medium
      - OTA pole at six times and detector pole at ten times the highest crossover.
-     - project rows ota_pole and detector_pole at every corner; the model rows loop_hi and loop_lo
-       are not built yet and are listed in signoff/pending
+     - project rows ota_pole and detector_pole at every corner; the model bench's loop_hi and
+       loop_lo, linearised at the regulated point with the measured poles, at every corner
    * - DR-8
      - CI time: five settled amplitudes per range and two seeded runs exceed 30 minutes.
      - medium
-     - steady uses three amplitudes, each started from the last one's state, after three short
-       steps that locate the setpoint; the two ranges run side by side.
-     - CI prints its wall time; the datasheet records the timings of steady and boot
+     - steady uses three amplitudes around the drive that the corners have shown at the
+       setpoint, each started from the last one's state, and moves its window if it misses R1.
+     - CI prints its wall time and CPU time; the datasheet records the timings of steady, boot
+       and model; the model's fault is aimed at startup_hi, which runs at ss_cold alone
    * - DR-9
      - An IREF shunt in power-down lets the bench's live reference flow to VSS.
      - medium
@@ -107,8 +110,10 @@ and each is covered by a run that CI makes at every corner.
      - medium
      - The detector's coupling corner sits at 0.58 to 0.87 MHz over the corners and 0.52 to
        0.97 MHz over the crossings (peak_transfer, extracted detector).
-     - project row detector_coupling (0.5 to 1 MHz); the joint linearisation of both loops waits
-       for the model, listed in signoff/pending
+     - project row detector_coupling (0.5 to 1 MHz); the model bench linearises the amplitude
+       loop with the servo's share of a current into XOUT, from an AC run of the blocks at the
+       regulated VCTL, and the NMOS's mean current under the swing (loop_hi and loop_lo, 93.5 to
+       96.9 deg over the corners)
    * - R2-4
      - XIN had no DC path and would swing below VSS.
      - high
@@ -152,7 +157,8 @@ and each is covered by a run that CI makes at every corner.
        2 pi times 2 L1 / R1.
      - project rows loop_gain_hi and loop_gain_lo (10 to 30), loop_crossover_hi and
        loop_crossover_lo (at most 7 kHz), with detector_pole at 70 kHz, ota_pole at 42 kHz and
-       servo_crossover at 35 kHz, ten, six and five times that crossover, at every corner
+       servo_crossover at 35 kHz, ten, six and five times that crossover, at every corner; the
+       model's loop_hi and loop_lo with the measured poles and the servo
    * - R3-4
      - Duty with mismatch ran at tt only, and squarer_bias compared two nodes joined by
        1.5 Mohm, which measures nothing.
@@ -171,7 +177,8 @@ and each is covered by a run that CI makes at every corner.
      - CI took 42 minutes of wall time and 213 CPU-minutes.
      - medium
      - steady's seeded run holds RELEASE on and lasts 950 cycles instead of counting the
-       qualifier's 1024, boot starts from a seed at 60% of the regulated current, duty's samples
-       last 3 to 4 us with steps of 500 points a cycle, and the enfall record left CI.
+       qualifier's 1024, duty's samples last 3 to 4 us with steps of 500 points a cycle, and the
+       enfall record left CI. Drive steps that measure no frequency take steps of T/50, and the
+       command benches run their ranges one after the other.
      - .ci/run prints its wall time and CPU time, 21 min 26 s and 122 min 45 s on 8 cores on a
        clean clone

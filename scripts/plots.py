@@ -51,7 +51,7 @@ def rneg_plot(runs, out):
     axis.axhline(80, color="gray", linestyle=":")
     axis.set_xlabel("XOUT swing (Vpp)")
     axis.set_ylabel("-Re Z(XIN, XOUT) (ohm)")
-    axis.set_title("Negative resistance with the loop closed, extracted core and detector")
+    axis.set_title("Negative resistance with the loop closed, extracted core and detector", fontsize=9)
     axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
@@ -113,10 +113,7 @@ def main():
     runs = {corner: spec / "steady" / corner for corner in ("tt", "ss_cold", "ff_hot")}
     rneg_plot({corner: run for corner, run in runs.items() if (run / "command.log").is_file()}, out / "rneg_swing.png")
     model_plot(spec / "model/ss_cold", out / "model_startup.png")
-    samples = {}
-    for folder in sorted((spec / "duty").iterdir()):
-        corner = next(name for name in ("tt", "ss_cold", "ff_hot") if folder.name.startswith(name))
-        samples.setdefault(corner, []).append(folder / "post.log")
+    samples = {corner: sorted((spec / "duty").glob(f"{corner}_sample_*/post.log")) for corner in ("tt", "ss_cold", "ff_hot")}
     duty_plot(samples, out / "duty_samples.png")
 
 

@@ -48,12 +48,12 @@ def limits(row):
     return text
 
 
-def table():
+def table(runs):
     values = defaultdict(dict)
     units = {}
     described = {}
     for config in CONFIGS:
-        path = ROOT / f"build/signoff/{config}/spec/values.csv"
+        path = runs / config / "spec/values.csv"
         if not path.is_file():
             sys.exit(f"results: {path} is missing; run signoff run signoff/{config}.toml first")
         rows = spec_rows(config)
@@ -91,12 +91,14 @@ def table():
 
 
 def main():
+    # the folder of the signoff runs, this checkout's by default
+    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
     text = DATASHEET.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"results: {DATASHEET} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    DATASHEET.write_text(head + table() + tail)
+    DATASHEET.write_text(head + table(runs) + tail)
 
 
 if __name__ == "__main__":

@@ -5,37 +5,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from steady import coarse_centre, retry_window  # noqa: E402
+from steady import retry_window  # noqa: E402
 from xomeasure import MeasurementError  # noqa: E402
 
 
 def steps(amps, rneg):
     return [{"amp": amp, "rneg": value} for amp, value in zip(amps, rneg)]
-
-
-def test_crossing_inside_steps():
-    # 150 ohm at 0.5 mA, 50 ohm at 0.7 mA: 80 ohm at 0.64 mA
-    assert coarse_centre(steps([0.3e-3, 0.5e-3, 0.7e-3], [250, 150, 50]), 80) == pytest.approx(0.64e-3)
-
-
-def test_crossing_beyond_top_step():
-    # slope -500 ohm/mA from the last two steps reaches 80 ohm at 0.84 mA
-    assert coarse_centre(steps([0.4e-3, 0.6e-3, 0.8e-3], [300, 200, 100]), 80) == pytest.approx(0.84e-3)
-
-
-def test_crossing_below_first_step():
-    # the first two steps fall from 60 to 40 ohm, so 80 ohm lies at 0.2 mA
-    assert coarse_centre(steps([0.3e-3, 0.4e-3, 0.5e-3], [60, 40, 30]), 80) == pytest.approx(0.2e-3)
-
-
-def test_flat_steps_fail():
-    with pytest.raises(MeasurementError):
-        coarse_centre(steps([0.4e-3, 0.6e-3, 0.8e-3], [300, 100, 100]), 80)
-
-
-def test_negative_drive_fails():
-    with pytest.raises(MeasurementError):
-        coarse_centre(steps([0.3e-3, 0.4e-3, 0.5e-3], [100, 90, 80]), 150)
 
 
 def test_retry_moves_up_from_highest_short_step():

@@ -35,31 +35,42 @@ xo_core and xo_peak are drawn in Magic, and every figure below that involves the
 extracted netlists (capacitance only). The other blocks are simulated from their schematics, in
 ngspice 45 with the kit's models at tt, ss_cold and ff_hot. Each figure comes from the bench named
 beside it, in the `signoff run` of signoff/godpierce_xo.toml, signoff/xo_core.toml and
-signoff/xo_peak.toml that `.ci/run` makes on these circuits. `doc/results.md`, written from those
-runs by `scripts/results.py`, gives every row at every corner, and `doc/crossings.md` the crossings.
+signoff/xo_peak.toml that `.ci/run` makes on these circuits. Start-up comes from the Verilog-A
+model, whose parameters the model bench takes from the transistor blocks at the same corner. The
+datasheet (`doc/datasheet.md`) gives every row at every corner with its view and run, and
+`doc/crossings.md` the crossings.
 
 | Figure | Worst over the corners | Limit | Run |
 |---|---|---|---|
+| Start-up, EN to CLK release from 1 uV at XOUT, 10 / 5 MHz, model | 2.17 / 1.99 tau (ss_cold) | at most 10 tau | model |
+| Model's regulated swing against the transistors', 10 / 5 MHz | 5.3 / 4.9% (tt) | at most 10% | model |
+| Amplitude loop phase margin with the servo, 10 / 5 MHz, model | 93.5 / 95.1 deg (ff_hot) | at least 60 deg | model |
 | Negative resistance at full gain, 10 / 5 MHz | 530 / 1149 ohm (ss_cold) | at least 160 / 320 ohm | rneg |
 | Regulated XOUT swing, 10 / 5 MHz | 0.851 / 0.858 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
 | Released CLK above fs, 10 / 5 MHz | 678 to 776 / 374 to 441 ppm | 0 to 2250 / 1714 ppm | steady |
 | Supply current, high range, CLK running | 63.9 uA (tt) | at most 500 uA | steady |
 | CLK duty cycle, 30 mismatch samples a corner | 48.6% (ss_cold, sample 27) | 45 to 55% | duty |
-| Swing after boot from a seeded start, release 136 us after EN | 0.893 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
+| Swing after boot from a seed under 10% of the swing, release 278 us after EN | 0.890 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
 | XOUT servo phase margin | 67.0 deg (ss_cold) | at least 60 deg | dcloop |
 | Wake, EN to settled bias | 38.5 us (ff_hot) | at most 100 us | wake |
 | Power-down current | 10.8 nA (ff_hot) | at most 200 nA | pdown |
 | Amplitude loop gain, 10 / 5 MHz | 10.7 to 16.6 / 14.5 to 20.4 | 10 to 30 (project) | steady |
 | RSTN after a 1 us EN-low pulse; cycles to CLK | 2.64 us; 1057 cycles (ff_hot) | at least 2 us; 1024 (project) | enpulse |
 | Core transconductance at full gain, drawn block alone | 1.545 mS (ff_hot) | at least 0.40 mS (project) | core_gm |
+| Qualifier against its reference model; unknown outputs after reset | 0; 0 of 4500 samples | 0; 0 | qual |
+| Qualifier in the stock OpenROAD flow: route violations; setup / hold slack, 5% derate | 0; 24.28 / 0.21 ns (hold at fast) | 0; at least 0 ns | flow |
+| Phase noise at 10 kHz, 10 MHz, estimate from .noise | -154.4 dBc/Hz (ff_hot) | at most -135 dBc/Hz (stretch) | noise |
+| Pushing from 1.62 to 1.98 V, 10 / 5 MHz | -1.0 / -2.4 ppm | printed (stretch) | push |
 
-The start-up rows, the first figure of the specification, wait for the model and are not measured
-yet. Rows not yet built, and why, are listed in `signoff/pending`, which CI prints.
+What is still open, and why, is listed in `signoff/pending`, which CI prints: one planted slip
+that stays under its limit, and the LC trap for third-overtone crystals, a later step of the
+specification.
 
 ## Getting started
 
-On a machine with the tools of this project (ngspice, Icarus Verilog, Yosys, the sky130A kit under
-`$PDK_ROOT` and `signoff`):
+On a machine with the tools of this project (ngspice, OpenVAF, Icarus Verilog, Yosys, Magic, netgen,
+KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT` and
+`signoff`):
 
 ```
 make steady     # the regulated swing and the seeded whole circuit at the typical corner
@@ -67,7 +78,9 @@ make test       # the measurement code's tests, then signoff run on each configu
 ```
 
 `make NAME` runs one bench at the typical corner (rneg, steady, duty, wake, dcloop, pdown, boot,
-enpulse). `make layout` draws xo_core and xo_peak into build/layout with Magic. Two records run
+enpulse, noise, push). `make layout` draws xo_core and xo_peak into build/layout with Magic, `make
+model` compiles the Verilog-A model, and `make flow` takes the qualifier through the stock OpenROAD
+flow into build/flow. Two records run
 outside CI: `make enfall` records EN falling while oscillating at ss_cold and ff_hot, and
 `scripts/crossings.sh` runs each block's shortest bench at the crossings into doc/crossings.md.
 
@@ -85,8 +98,10 @@ means that everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | circuits | one hand-written SPICE subcircuit a block, the top, and the generated kit-cell netlist of the qualifier |
-| rtl | the qualifier in SystemVerilog and its Icarus testbench |
-| benches | ngspice decks, the steady command bench and the Python post scripts |
+| rtl | the qualifier in SystemVerilog, its Icarus testbench with a reference model, and its reset test |
+| model | the Verilog-A start-up model: the core as a Bessel-law transconductor and the amplitude loop |
+| flow | the stock OpenROAD flow's configuration, constraints and slack script for the qualifier |
+| benches | ngspice decks, the command benches (steady, model, wake, push, qual, flow) and the Python post scripts |
 | xomeasure | measurement code: crossings, frequency, duty, fundamental, envelope |
 | signoff | the configurations, the locked limits and the pending list |
 | layout | one Magic script a drawn block |

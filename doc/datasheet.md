@@ -57,6 +57,97 @@ coupling to XIN and XOUT closes an inner loop that raises the XOUT node's gain a
 the servo crosses over at 52 to 61 kHz over the corners (dcloop, extracted core), well above the
 amplitude loop.
 
+## Start-up model
+
+The start-up figure comes from a Verilog-A model in `model/`, compiled by OpenVAF in `make build`.
+Its parameters are taken by the `model` bench from the transistor blocks at the same corner, and
+the bench then runs the model and compares it with a short transistor run. The model holds no
+event: every amplitude is the envelope sqrt(v^2 + (dv/dt / w0)^2) of a node's voltage.
+
+| Part | Equation | Parameters from |
+|---|---|---|
+| core (`xo_core_model.va`) | drain current Gm(x) v with Gm(x) = gm 2 I1(x) / (x I0(x)), x = a A / (n UT), gm and the output conductance in proportion to Ib(VCTL) | gm and the transadmittance Y21 - Y12 at fs at full gain, the gate's share a of XIN, n = Ib / (gm UT), the output conductance, and Ib against VCTL, from the core and the whole macro at rest |
+| pins | capacitance and conductance of each pin and across the pins | the macro's Y parameters at fs at full gain, less the core's own output conductance |
+| loop (`xo_loop_model.va`) | VPK - VREF = slope (A - setpoint), VCTL from the OTA's transfer, one pole of tau = tau_detector + tau_OTA | detector and OTA as in the macro, XOUT driven at five amplitudes, a release step, and the OTA's DC and AC transfer |
+| release | the later of AMPOK (VCTL below its trip level) and the squarer's first edges, then 1026.5 cycles | AMPOK's trip from the OTA run, the squarer's threshold from an amplitude ramp at XIN |
+| crystal | the bench model, overtone arm, package and board | the specification |
+
+The run starts with 1 uV on XOUT at EN and the core at full current. About 1.4 nV of it lands in
+the motional mode, so the envelope grows through some 19 e-folds to the setpoint. The transistor
+run drives the motional current across the pins at 0.95, 1.0 and 1.05 times the model's regulated
+value for 300 (high) or 200 (low) cycles each, with the loop and servo closed, and reads the swing
+where the negative resistance equals R1. The amplitude loop is linearised at the model's regulated
+point. Its envelope obeys tau s u = (aI m + aA u) / R1, where aI and aA are the slopes of the
+model's net negative resistance against the logarithms of the core current and the swing, and m is
+the NMOS mean current. The servo gives m = T b + (1 - T) x I1/I0 u, where T is the share of a
+current into XOUT that the NMOS takes through its gate, from an AC run of the macro's blocks at the
+regulated VCTL (R2-3), and b is the change of the sources' current. The detector, OTA and current
+control close the loop through b.
+
+Figures of the models configuration's `signoff run` in `.ci/run` (model bench, xo_core and xo_peak
+extracted, the other blocks from their schematics):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| start-up, high / low range | 1.85 / 1.63 tau | 2.17 / 1.99 tau | 1.64 / 1.40 tau |
+| AMPOK, high / low range | 1.71 / 1.53 tau | 2.02 / 1.89 tau | 1.50 / 1.30 tau |
+| regulated swing, model, high / low | 0.846 / 0.860 Vpp | 0.809 / 0.818 Vpp | 0.874 / 0.899 Vpp |
+| regulated swing, transistors, high / low | 0.893 / 0.904 Vpp | 0.847 / 0.857 Vpp | 0.916 / 0.931 Vpp |
+| swing error, high / low | 5.3 / 4.9% | 4.5 / 4.5% | 4.5 / 3.4% |
+| loop phase margin, high / low | 94.2 / 95.7 deg | 95.6 / 96.9 deg | 93.5 / 95.1 deg |
+| loop gain, high / low | 8.3 / 8.8 | 7.2 / 7.5 | 9.0 / 9.6 |
+| loop crossover, high / low | 2.34 / 0.79 kHz | 1.99 / 0.66 kHz | 2.63 / 0.90 kHz |
+| core gm at full gain, high range, and n | 1.70 mS at 100 uA, 2.27 | 1.76 mS at 88 uA, 2.50 | 1.64 mS at 109 uA, 2.15 |
+
+![Model start-up from 1 uV at ss_cold](model_startup.png)
+
+The plan's hand estimate for ss_cold was about 1.3 tau in the high range. The model reads 2.17
+tau. Growth from the 1.4 nV that lands in the motional mode to AMPOK's level near 0.8 Vpp takes
+19.5 e-folds, which at the full-gain Rneg of 13.3 R1 is already 1.6 tau. In the model's run the
+envelope grows at 11.7 e-folds a tau up to 0.1 Vpp, then the Bessel law compresses Gm, since the
+core runs in moderate inversion with n = Ib / (gm UT) of 2.5 and x passes 1 at a gate amplitude
+of about 50 mV. The last factor of eight to 0.8 Vpp takes 0.40 tau instead of 0.18, AMPOK comes at
+2.02 tau, and the 1026.5 cycles add 0.15 tau. The start-up stays under a quarter of the
+specification's ten tau.
+
+The model's swing is 3.4 to 5.3% under the transistors'. Of that, 1.4 to 2.1% is the transistors'
+waveform: their peak-to-peak swing lies that much above twice their fundamental, while the
+model's XOUT carries only the fundamental. The rest, 1.9 to 3.9% of the fundamental, is not traced
+to one part. The fits of the OTA and of the current control lie within 4.9% and 3.9% of their
+spans, and the detector's straight line is taken through the three amplitudes nearest the
+setpoint.
+
+The model's loop gain (7.2 to 9.6) is the DC gain of the linearised loop. steady's loop gain (10.7
+to 20.4) is read from the net negative resistance, whose slope is the gross slope over the net, so
+it reads higher by the ratio of the core's gross negative resistance to R1 (1.2 to 1.4 here).
+
+The planted slip `tests/faults/ota_inputs_swapped.patch` swaps the OTA's inputs. The OTA run then
+gives an inverted transfer, the model's VCTL sits on its lower rail from EN, the core stays at its
+current floor, and the model sees no release within 12 tau, so startup_hi fails at ss_cold.
+
+## Qualifier
+
+The qualifier is `rtl/xo_qualifier.sv`. Its bench `rtl/tb_xo_qualifier.sv` runs the RTL in Icarus
+against a cycle-level reference model and checks the release latency for each input step. The
+reset test `rtl/tb_xo_qualifier_reset.sv` runs the kit-cell netlist of the project's own synthesis
+with every flop starting unknown, and counts unknown samples of RELEASE and RDYQ after reset.
+`benches/flow.sh` takes the RTL through the stock OpenROAD flow on sky130hd with the slow and fast
+views (ss -40 C 1.60 V and ff -40 C 1.95 V), then times `6_final.odb` with its SPEF at each corner
+alone with a 5% derate. The clock gate maps onto sky130_fd_sc_hd__dlclkp_1 as in the project's
+synthesis. Figures of the `signoff run` in `.ci/run`:
+
+| Figure | Value |
+|---|---|
+| mismatches and failed checks against the reference model | 0 |
+| unknown output samples after reset, of 4500 | 0 |
+| route violations | 0 |
+| setup / hold slack, slow | 24.28 / 0.69 ns |
+| setup / hold slack, fast | 24.82 / 0.21 ns |
+
+The setup slacks are set by the 25 ns bound on the asynchronous inputs RSTN and AMPOK, which
+each enter a two-flop synchroniser. The planted slip `tests/faults/ampok_sync_bypass.patch` feeds
+AMPOK straight into the synchroniser's second stage, and the bench then reads 7 failures.
+
 ## Layout
 
 xo_core and xo_peak are drawn in Magic by one script each, `layout/xo_core.tcl` and
@@ -85,19 +176,90 @@ and `signoff/xo_peak.toml` fails on it while the clean layout passes.
 ## Results
 
 The rows come from the `signoff run` of signoff/godpierce_xo.toml, signoff/xo_core.toml and
-signoff/xo_peak.toml that `.ci/run` makes on these circuits, with xo_core and xo_peak extracted and
-the other blocks from their schematics. `doc/results.md` gives each row at each corner, and the
-README's table holds the worst of each.
+signoff/xo_peak.toml that `.ci/run` makes on these circuits. The table below is written from those
+runs by `scripts/results.py`. Its view is the netlist that a row's bench simulates: transistors
+means xo_core and xo_peak extracted and the other blocks from their schematics, extracted means a
+drawn block alone from its layout, model means the Verilog-A model with its parameters from the
+transistor blocks, and logic means the qualifier's RTL, its kit-cell netlist or its routed layout.
+A corner with mismatch samples gives their range, and a statistic row its statistic. The README's
+table holds the worst of each.
+
+<!-- begin results: generated by scripts/results.py from build/signoff/*/spec/values.csv -->
+| Row | Run | View | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| agree_hi | model | model | at most 10 | % | 5.284 | 4.473 | 4.528 |
+| agree_lo | model | model | at most 10 | % | 4.863 | 4.498 | 3.435 |
+| ampok_start | wake | transistors | at most 0.1 | V | 4.038e-05 | 4.113e-05 | 5.554e-05 |
+| boot_hi | boot | transistors | 0.6 to 1.2 | Vpp | 0.8926 |  |  |
+| clk_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1067 | 1120 | 1057 |
+| clk_quiet_wake | wake | transistors | at most 0.1 | V | 0.0003672 | 0.0003548 | 0.0003375 |
+| core_headroom_hi | steady | transistors | at least 0.15 | V | 0.2318 | 0.1917 | 0.2845 |
+| core_headroom_lo | steady | transistors | at least 0.15 | V | 0.253 | 0.2169 | 0.2273 |
+| detector_coupling | peak_transfer | transistors | 0.5 to 1 | MHz | 0.7029 | 0.5798 | 0.8726 |
+| detector_pole | peak_transfer | transistors | at least 70 | kHz | 106.5 | 114 | 103.2 |
+| detector_setpoint | peak_transfer | transistors | 0.6 to 1.2 | Vpp | 0.878 | 0.8929 | 0.8574 |
+| duty_hi | duty | transistors | 45 to 55 | % | 48.68 to 50.33 | 48.64 to 50.3 | 48.73 to 50.39 |
+| duty_lo | duty | transistors | 45 to 55 | % | 48.95 to 50.48 | 49.06 to 50.66 | 48.96 to 50.56 |
+| flow_hold_fast | flow | logic | at least 0 | ns | 0.2059 |  |  |
+| flow_hold_slow | flow | logic | at least 0 | ns | 0.6915 |  |  |
+| flow_route | flow | logic | at most 0 |  | 0 |  |  |
+| flow_setup_fast | flow | logic | at least 0 | ns | 24.82 |  |  |
+| flow_setup_slow | flow | logic | at least 0 | ns | 24.28 |  |  |
+| hold_hi | steady | transistors | -1 to 1 | % | 0.6762 | 0.659 | 0.5502 |
+| hold_lo | steady | transistors | -1 to 1 | % | 0.1085 | 0.1434 | 0.1826 |
+| idd_hi | steady | transistors | at most 500 | uA | 63.76 |  |  |
+| ipd | pdown | transistors | at most 200 | nA |  |  | 10.84 |
+| loop_crossover_hi | steady | transistors | at most 7 | kHz | 3.21 | 3.754 | 3.8 |
+| loop_crossover_lo | steady | transistors | at most 7 | kHz | 1.527 | 1.096 | 1.401 |
+| loop_gain_hi | steady | transistors | 10 to 30 |  | 14.19 | 16.59 | 16.8 |
+| loop_gain_lo | steady | transistors | 10 to 30 |  | 20.25 | 14.53 | 18.57 |
+| loop_hi | model | model | at least 60 | deg | 94.22 | 95.55 | 93.53 |
+| loop_lo | model | model | at least 60 | deg | 95.69 | 96.92 | 95.08 |
+| main_hi | steady | transistors | 0 to 2250 | ppm | 719.3 | 680 | 777.4 |
+| main_lo | steady | transistors | 0 to 1714 | ppm | 403.1 | 364.6 | 430.9 |
+| ota_headroom_regulated | ota_headroom | transistors | at least 0 | mV | 155.6 | 186.4 | 128.4 |
+| ota_headroom_top | ota_headroom | transistors | at least 0 | mV | 270.2 | 297.7 | 247.4 |
+| ota_pole | ota_headroom | transistors | at least 42 | kHz | 107.6 | 95.03 | 127.9 |
+| overtone_hi | rneg | transistors | at least -360 | ohm | -69.14 | -63.13 | -74.89 |
+| overtone_lo | rneg | transistors | at least -720 | ohm | -149.4 | -132.5 | -165.7 |
+| pnoise_hi | noise | transistors | at most -135, stretch | dBc/Hz | -154.7 | -154.7 | -154.4 |
+| pushing_hi | push | transistors | printed, stretch | ppm | 0.3682 | -0.6032 | -0.9847 |
+| pushing_lo | push | transistors | printed, stretch | ppm | -0.9306 | -2.445 | 1.332 |
+| qual_bench | qual | logic | at most 0 |  | 0 |  |  |
+| qual_reset | qual | logic | at most 0 |  | 0 |  |  |
+| ready_quiet_pdown | pdown | transistors | at most 0.1 | V | 5.511e-09 | 4.38e-09 | 3.516e-07 |
+| ready_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1066 | 1120 | 1056 |
+| ready_quiet_wake | wake | transistors | at most 0.1 | V | 5.09e-07 | 2.431e-07 | 6.988e-07 |
+| release_on_ramp | qual_power | transistors | at most 0 |  | 0 | 0 | 0 |
+| release_swing | boot | transistors | at least 0.6 | Vpp | 0.8601 |  |  |
+| rneg_hi | rneg | transistors | at least 160 | ohm | 568.9 | 530.2 | 601 |
+| rneg_lo | rneg | transistors | at least 320 | ohm | 1273 | 1149 | 1382 |
+| rstn_after_pulse | enpulse | transistors | at least 2 | us | 3.411 | 4.195 | 2.64 |
+| servo | dcloop | transistors | at least 60 | deg | 74.69 | 67 | 82.08 |
+| servo_crossover | dcloop | transistors | at least 35 | kHz | 56.12 | 60.54 | 52.44 |
+| setpoint_match | setpoint | transistors | 0.6 to 1.2 | Vpp | 0.8321 to 0.9343 | 0.8232 to 0.9451 | 0.8246 to 0.9134 |
+| setpoint_spread | setpoint | transistors | at most 0.04 (sigma/mean) |  | 0.02858 | 0.03344 | 0.02597 |
+| squarer_bias | duty | transistors | -10 to 10 (3sigma) | mV | -6.38 to 5.479 | -6.684 to 5.716 | -6.193 to 5.339 |
+| startup_hi | model | model | at most 10 | tau |  | 2.17 |  |
+| startup_lo | model | model | at most 10 | tau |  | 1.985 |  |
+| swing_hi | steady | transistors | 0.6 to 1.2 | Vpp | 0.8921 | 0.8492 | 0.916 |
+| swing_lo | steady | transistors | 0.6 to 1.2 | Vpp | 0.9041 | 0.8568 | 0.931 |
+| vctl_start | wake | transistors | at most 0.2 | V | 0.07757 | 0.05269 | 0.1798 |
+| wake | wake | transistors | at most 100 | us | 37.92 | 23.23 | 38.46 |
+| xin_floor | boot | transistors | at least 0 | V | 0.3902 |  |  |
+| xo_core: core_gm_hi | core_gm | extracted | at least 0.4 | mS | 1.621 | 1.697 | 1.545 |
+| xo_peak: detector_setpoint | peak_transfer | extracted | 0.6 to 1.2 | Vpp | 0.878 | 0.8929 | 0.8574 |
+<!-- end results -->
 
 ![XOUT swing from EN, high range at tt, from the boot bench](boot_hi_tt.png)
 
 ![Negative resistance against swing with the loop closed, from the steady drive steps](rneg_swing.png)
 
-Boot at tt (high range, crystal seeded at 350 V on C1) releases CLK 136 us after EN with XOUT at
-0.860 Vpp, and settles at 0.893 Vpp. AMPOK rose twice in the run, and CLK was released only once
-XOUT had reached 0.860 Vpp. XIN's lowest level after release is 0.39 V. The last tenth of the
-swing settles with a time constant of about 50 us, the motional time constant over one plus the
-loop gain.
+Boot at tt (high range, crystal seeded at 55 V on C1, under a tenth of the regulated swing)
+releases CLK 278 us after EN with XOUT at 0.860 Vpp, and settles at 0.890 Vpp. AMPOK rose once,
+and CLK was released only once XOUT had reached 0.860 Vpp. XIN's lowest level after release is
+0.39 V. The last tenth of the swing settles with a time constant of about 50 us, the motional
+time constant over one plus the loop gain.
 
 The amplitude loop's gain, read from the steady drive steps on either side of R1, is 10.7 to 16.6
 in the high range and 14.5 to 20.4 in the low range over the three corners. Its crossover is at
@@ -108,6 +270,25 @@ the lowest step, where the loop has not yet cut the core current.
 While RSTN is low after EN, VCTL stays within 53 to 180 mV of VDD over the corners (wake). The
 core's own bench puts its 98% full-current point 81, 222 and 345 mV below VDD at ss_cold, tt and
 ff_hot (core_gm in signoff/xo_core.toml, extracted), so the core starts at full current.
+
+### Phase noise and pushing
+
+Both are stretch rows and gate nothing. ngspice has no periodic noise analysis, so the phase noise
+is an estimate from .noise. The noise bench holds VCTL where the core draws its regulated current,
+removes the motional arm, and takes the noise density at XOUT at fs and at 10 kHz. Leeson's
+formula, L(fm) = 10 log10[Sv(f0) / A^2 (1 + (f0 / (2 QL fm))^2) (1 + fc / fm)], with A = 0.43 V,
+the loaded Q from the pins' loss (17,300 to 18,100) and the flicker term from the 1/f share of the
+noise at XOUT at 10 kHz, gives -154.4 to -154.7 dBc/Hz over the three corners (noise bench,
+schematic with xo_core and xo_peak extracted). Most of the noise at XOUT at fs comes from the core's
+current-control mirrors, which the 15 PMOS sources multiply. The estimate depends on how the
+flicker term is taken: counting all of XOUT's noise current at 10 kHz against that at fs as
+upconverted gives about -122 dBc/Hz at tt, which would miss the -135 dBc/Hz of the row.
+
+The push bench runs the whole circuit, seeded from one state run at 1.8 V, at 1.62, 1.8 and
+1.98 V with equal steps and cycle counts, and times XIN's fundamental while checking that CLK
+gives one pulse a cycle. Pushing from 1.62 to 1.98 V is -1.0 to +0.4 ppm in the high range and
+-2.4 to +1.3 ppm in the low range over the three corners. The short runs leave the crystal's
+envelope unsettled, so these figures resolve pushing to about 3 ppm.
 
 ### Mismatch
 
@@ -120,6 +301,8 @@ ff_hot (core_gm in signoff/xo_core.toml, extracted), so the core starts at full 
 
 The setpoint's spread gathers the setpoint drop (an NB-unit current through a poly resistor chain),
 the follower against the replica, and the OTA's pair.
+
+![CLK duty over the mismatch samples and corners](duty_samples.png)
 
 ### Crossings
 
@@ -143,6 +326,19 @@ with xo_core and xo_peak extracted and the other blocks from their schematics.
 | ss_cold | low | 0.826 Vpp | -30 mV | -30 mV | low |
 | ff_hot | high | 0.915 Vpp | -60 mV | -60 mV | low |
 | ff_hot | low | 0.923 Vpp | -36 mV | -36 mV | low |
+
+### Planted faults
+
+Each planted slip is a patch in `tests/faults/` that signoff applies to a copy of the project and
+its build. Figures are from the `signoff run` in `.ci/run`.
+
+| Patch | Slip | Row | Result |
+|---|---|---|---|
+| short_logic_header.patch | VDDQ header PMOS at the minimum length | ipd | caught, 300.6 nA at ff_hot |
+| short_enable_buffer.patch | enable buffer PMOS at the minimum length | ipd | listed miss in signoff/pending, 157.4 nA under the 200 nA limit |
+| ota_inputs_swapped.patch | the OTA's inputs swapped | startup_hi (model) | caught, no release within 12 tau at ss_cold |
+| follower_body_substrate.patch | xo_peak's deep n-well drawn one p-well short | LVS of xo_peak | caught, VPK shorted to VSS |
+| ampok_sync_bypass.patch | AMPOK synchroniser's first stage bypassed | qual_bench | caught, 7 failures |
 
 ### Run times
 

@@ -240,3 +240,10 @@ figure at the regulated point is 53 ohm at tt (high range) against R1 of 40 ohm,
 envelope pole and the crossover by that ratio. The envelope now takes its slopes against the
 current and the swing from the model's own pin network at the regulated point.
 
+## Boot seeded above the row's tenth of the swing
+
+The boot row asks for a start from EN with the crystal seeded at no more than 10% of the regulated
+swing. The boot bench had been seeded at 350 V on C1, 0.40 mA of motional current and 60% of the
+regulated swing, to shorten the run. The seed is now 55 V (62 uA, under 10%), the run 420 us with
+steps of up to T/25, and boot at tt releases CLK 278 us after EN at 0.860 Vpp and settles at
+0.890 Vpp with 0.44% of drift over its last 500 cycles (signoff sim of boot at tt).
