@@ -180,5 +180,5 @@ and each is covered by a run that CI makes at every corner.
        qualifier's 1024, duty's samples last 3 to 4 us with steps of 500 points a cycle, and the
        enfall record left CI. Drive steps that measure no frequency take steps of T/50, and the
        command benches run their ranges one after the other.
-     - .ci/run prints its wall time and CPU time, 21 min 26 s and 122 min 45 s on 8 cores on a
-       clean clone
+     - .ci/run prints its wall time and CPU time, 24 min 55 s and 120 min 11 s on 8 cores on a
+       clean clone with the model, noise, push, qual and flow benches

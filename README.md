@@ -43,18 +43,18 @@ datasheet (`doc/datasheet.md`) gives every row at every corner with its view and
 | Figure | Worst over the corners | Limit | Run |
 |---|---|---|---|
 | Start-up, EN to CLK release from 1 uV at XOUT, 10 / 5 MHz, model | 2.17 / 1.99 tau (ss_cold) | at most 10 tau | model |
-| Model's regulated swing against the transistors', 10 / 5 MHz | 5.3 / 4.9% (tt) | at most 10% | model |
+| Model's regulated swing against the transistors', 10 / 5 MHz | 5.2 / 4.8% (tt) | at most 10% | model |
 | Amplitude loop phase margin with the servo, 10 / 5 MHz, model | 93.5 / 95.1 deg (ff_hot) | at least 60 deg | model |
 | Negative resistance at full gain, 10 / 5 MHz | 530 / 1149 ohm (ss_cold) | at least 160 / 320 ohm | rneg |
-| Regulated XOUT swing, 10 / 5 MHz | 0.851 / 0.858 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
-| Released CLK above fs, 10 / 5 MHz | 678 to 776 / 374 to 441 ppm | 0 to 2250 / 1714 ppm | steady |
-| Supply current, high range, CLK running | 63.9 uA (tt) | at most 500 uA | steady |
+| Regulated XOUT swing, 10 / 5 MHz | 0.847 / 0.856 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
+| Released CLK above fs, 10 / 5 MHz | 675 to 759 / 367 to 431 ppm | 0 to 2250 / 1714 ppm | steady |
+| Supply current, high range, CLK running | 63.7 uA (tt) | at most 500 uA | steady |
 | CLK duty cycle, 30 mismatch samples a corner | 48.6% (ss_cold, sample 27) | 45 to 55% | duty |
 | Swing after boot from a seed under 10% of the swing, release 278 us after EN | 0.890 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
 | XOUT servo phase margin | 67.0 deg (ss_cold) | at least 60 deg | dcloop |
 | Wake, EN to settled bias | 38.5 us (ff_hot) | at most 100 us | wake |
 | Power-down current | 10.8 nA (ff_hot) | at most 200 nA | pdown |
-| Amplitude loop gain, 10 / 5 MHz | 10.7 to 16.6 / 14.5 to 20.4 | 10 to 30 (project) | steady |
+| Amplitude loop gain, 10 / 5 MHz | 14.7 to 19.1 / 15.3 to 21.2 | 10 to 30 (project) | steady |
 | RSTN after a 1 us EN-low pulse; cycles to CLK | 2.64 us; 1057 cycles (ff_hot) | at least 2 us; 1024 (project) | enpulse |
 | Core transconductance at full gain, drawn block alone | 1.545 mS (ff_hot) | at least 0.40 mS (project) | core_gm |
 | Qualifier against its reference model; unknown outputs after reset | 0; 0 of 4500 samples | 0; 0 | qual |
