@@ -230,15 +230,16 @@ tt that is 44 uS on XOUT in the high range, of which 15.7 uS is the core's own o
 at 100 uA, and it cost the model about 40 ohm of negative resistance. The model then regulated
 only with 34 uA in the core, where the transistors use about 20 uA, and its swing sat 6.9% under
 theirs. The core's output conductance now scales with its current in the model, and the pins keep
-only the rest. The swing error at tt is 5.5% (high) and 5.0% (low).
+only the rest. In the CI run of the models configuration the swing error at tt is 5.2% (high)
+and 4.8% (low).
 
 ## Loop linearised without the circuit's losses
 
 The first linearisation of the amplitude loop took the envelope as tau s u = m - u, which holds
 only when the core's gross negative resistance equals R1. With the losses of the pins the gross
-figure at the regulated point is 53 ohm at tt (high range) against R1 of 40 ohm, which moves the
-envelope pole and the crossover by that ratio. The envelope now takes its slopes against the
-current and the swing from the model's own pin network at the regulated point.
+figure at the regulated point is 53 ohm at tt (high range, model bench) against R1 of 40 ohm,
+which moves the envelope pole and the crossover by that ratio. The envelope now takes its slopes
+against the current and the swing from the model's own pin network at the regulated point.
 
 ## Boot seeded above the row's tenth of the swing
 
