@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from xomeasure import MeasurementError, fundamental, interpolate_where, read_wrdata  # noqa: E402
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, crystal_static, motional_arm, series_fs  # noqa: E402
+from xodeck import CRYSTALS, common, crystal_static, motional_arm, report, series_fs, supplies  # noqa: E402
 import steady  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -42,22 +42,8 @@ LOOP_FREQUENCIES = np.logspace(1, 6, 501)
 
 
 def block_header(env, crystal, title):
-    """Supplies, the bench reference, EN and RANGE, for block runs without the crystal."""
-    vdd = float(env["SIGNOFF_VDD"])
-    return f"""* godpierce_xo model block run, {title}, {env['SIGNOFF_CORNER']}
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/circuits/godpierce_xo.spice
-.include {ROOT}/benches/include/board.inc
-.option num_threads=1
-
-VDD VDD 0 {vdd}
-VDDB VDDB 0 {vdd}
-XREF VDDB IREF bench_reference
-VEN EN0 0 {vdd}
-REN EN0 EN 1k
-VRA RA0 0 {vdd * crystal['range']}
-RRA RA0 RANGE 1k
+    """Supplies, EN and RANGE and the bias block, for block runs without the crystal."""
+    return supplies(env, crystal, f"model block run, {title}") + """
 XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
 """
 
@@ -123,7 +109,7 @@ def analyse_core(folder, key, temp_c):
     return {
         "ib_full": ib_full, "ib_floor": float(ib[0]), "gm": gm, "n": ib_full / (gm * ut), "gds": gds,
         "vctl_mid": fit["mid"], "vctl_width": fit["width"], "control_fit_error": fit["error"],
-        "vgate": vbal, "ut": ut, "table": (vctl, ib),
+        "ut": ut, "table": (vctl, ib),
     }
 
 
@@ -154,8 +140,7 @@ def pins_deck(env, key):
     crystal = CRYSTALS[key]
     fs = series_fs(crystal)
     vdd = float(env["SIGNOFF_VDD"])
-    return block_header(env, crystal, "pin admittances").replace(
-        "XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias\n", "") + held_blocks(vdd) + f"""
+    return supplies(env, crystal, "model block run, pin admittances") + held_blocks(vdd) + f"""
 CCLK CLK 0 50f
 CRDY READY 0 50f
 
@@ -715,13 +700,7 @@ def run_range(env, key):
 def main():
     env = signoff_environment()
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
-    outcomes = [run_range(env, key) for key in CRYSTALS]
-    for results, notes in outcomes:
-        for note in notes:
-            print(note, file=sys.stderr)
-    for results, notes in outcomes:
-        for name, value in results.items():
-            print(f"{name} = {value:.6g}")
+    report([run_range(env, key) for key in CRYSTALS])
 
 
 if __name__ == "__main__":

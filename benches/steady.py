@@ -23,7 +23,7 @@ from xomeasure import (  # noqa: E402
     unwarp_trapezoidal,
 )
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, motional_arm, released, series_fs  # noqa: E402
+from xodeck import CRYSTALS, common, motional_arm, released, report, series_fs  # noqa: E402
 
 # drive steps around the motional current of the regulated swing, and the cycles each settles for
 # The centre is the crossing that the drive steps have found at the three corners: 0.66 to 0.70 mA
@@ -290,13 +290,7 @@ def run_range(env, key):
 def main():
     env = signoff_environment()
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
-    outcomes = [run_range(env, key) for key in CRYSTALS]
-    for results, notes in outcomes:
-        for note in notes:
-            print(note, file=sys.stderr)
-    for results, notes in outcomes:
-        for name, value in results.items():
-            print(f"{name} = {value:.6g}")
+    report([run_range(env, key) for key in CRYSTALS])
 
 
 if __name__ == "__main__":

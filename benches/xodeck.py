@@ -1,6 +1,7 @@
 """Deck parts shared by the command benches: supplies, pins, the crystal and the d_cosim qualifier."""
 
 import math
+import sys
 from pathlib import Path
 
 from xomeasure import MeasurementError
@@ -17,15 +18,14 @@ def series_fs(crystal):
     return 1.0 / (2 * math.pi * math.sqrt(crystal["l1"] * crystal["c1"]))
 
 
-def common(env, crystal, title, enable=None, overtone=True):
-    """Header, supplies, pins, the crystal's static part and its third-overtone arm.
+def supplies(env, crystal, title, enable=None):
+    """Header, supplies, the bench reference, EN and RANGE.
 
-    EN is high unless enable gives its source. Without overtone the crystal is its static part
-    alone, which carries no oscillation.
+    EN is high unless enable gives its source.
     """
     vdd = float(env["SIGNOFF_VDD"])
     enable = enable or f"{vdd}"
-    text = f"""* godpierce_xo {title}, {env['SIGNOFF_CORNER']}
+    return f"""* godpierce_xo {title}, {env['SIGNOFF_CORNER']}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT}/circuits/godpierce_xo.spice
@@ -39,10 +39,27 @@ VEN EN0 0 {enable}
 REN EN0 EN 1k
 VRA RA0 0 {vdd * crystal['range']}
 RRA RA0 RANGE 1k
-CCLK CLK 0 50f
-CRDY READY 0 50f
 """
-    return text + crystal_static(crystal, overtone)
+
+
+def common(env, crystal, title, enable=None, overtone=True):
+    """Supplies and pins, the outputs' loads, the crystal's static part and its third-overtone arm.
+
+    Without overtone the crystal is its static part alone, which carries no oscillation.
+    """
+    return supplies(env, crystal, title, enable) + """CCLK CLK 0 50f
+CRDY READY 0 50f
+""" + crystal_static(crystal, overtone)
+
+
+def report(outcomes):
+    """Each range's notes to stderr, then its figures as 'name = number'."""
+    for results, notes in outcomes:
+        for note in notes:
+            print(note, file=sys.stderr)
+    for results, notes in outcomes:
+        for name, value in results.items():
+            print(f"{name} = {value:.6g}")
 
 
 def crystal_static(crystal, overtone=True):

@@ -258,10 +258,10 @@ table holds the worst of each.
 
 ![Negative resistance against swing with the loop closed, from the steady drive steps](rneg_swing.png)
 
-Boot at tt (high range, crystal seeded at 55 V on C1, under a tenth of the regulated swing)
-releases CLK 278 us after EN with XOUT at 0.860 Vpp, and settles at 0.890 Vpp. AMPOK rose once,
-and CLK was released only once XOUT had reached 0.860 Vpp. XIN's lowest level after release is
-0.39 V. The last tenth of the swing settles with a time constant of about 50 us, the motional
+Boot at tt (boot bench in the `.ci/run`, xo_core and xo_peak extracted, high range, crystal seeded
+at 55 V on C1, under a tenth of the regulated swing) releases CLK 278 us after EN with XOUT at
+0.860 Vpp, and settles at 0.890 Vpp. AMPOK rose once, and CLK was released only once XOUT had
+reached 0.860 Vpp. XIN's lowest level after release is 0.39 V. The last tenth of the swing settles with a time constant of about 50 us, the motional
 time constant over one plus the loop gain.
 
 The amplitude loop's gain, read from the steady drive steps on either side of R1, is 14.7 to 19.1
@@ -290,7 +290,8 @@ upconverted gives about -122 dBc/Hz at tt, which would miss the -135 dBc/Hz of t
 The push bench runs the whole circuit, seeded from one state run at 1.8 V, at 1.62, 1.8 and
 1.98 V with equal steps and cycle counts, and times XIN's fundamental while checking that CLK
 gives one pulse a cycle. Pushing from 1.62 to 1.98 V is -1.0 to +0.4 ppm in the high range and
--2.4 to +1.3 ppm in the low range over the three corners. The short runs leave the crystal's
+-2.4 to +1.3 ppm in the low range over the three corners (push bench in the `.ci/run`, xo_core and
+xo_peak extracted, the other blocks from their schematics). The short runs leave the crystal's
 envelope unsettled, so these figures resolve pushing to about 3 ppm.
 
 ### Mismatch
