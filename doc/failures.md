@@ -248,3 +248,11 @@ swing. The boot bench had been seeded at 350 V on C1, 0.40 mA of motional curren
 regulated swing, to shorten the run. The seed is now 55 V (62 uA, under 10%), the run 420 us with
 steps of up to T/25, and boot at tt releases CLK 278 us after EN at 0.860 Vpp and settles at
 0.890 Vpp with 0.44% of drift over its last 500 cycles (signoff sim of boot at tt).
+
+## Deck settings rewritten under a running ngspice
+
+run_deck wrote the run folder's .spiceinit before every deck. Where two threads of a bench shared
+one folder, one ngspice started while the other thread was rewriting it, ran without signoff's
+settings and wrote a data file with no header (push at ff_hot, while it ran its supplies side by
+side). The file is now replaced whole, and only when it differs, and the command benches run
+their decks one after the other.
