@@ -348,7 +348,10 @@ its build. Figures are from the `signoff run` in `.ci/run`.
 
 In the `.ci/run` on 8 cores, boot took 22 minutes at tt, the longest single run, enpulse 17
 minutes a corner, steady 10.5 minutes a corner and model 3.8 minutes a corner, with the other
-benches beside them. The whole run took 24 min 55 s of wall time and 120 CPU-minutes. Alone,
+benches beside them. The whole run took 24 min 55 s of wall time and 120 CPU-minutes. Two later
+runs of the same benches from fresh clones took 23 min 23 s and 27 min 36 s of wall time (116 and
+137 CPU-minutes) on the same machine, so boot, the critical path, leaves about 2.5 minutes of the
+30-minute aim in the slower case. Alone,
 `signoff sim` of boot used 17.3 CPU-minutes at tt, steady 10 CPU-minutes at ss_cold and model
 3.4 CPU-minutes at ff_hot. The command benches run their two ranges one after the other, so each
 holds one of the cores that signoff counts. steady and boot are allowed 60 minutes, wake,
