@@ -12,6 +12,8 @@ VEN EN0 0 pwl(0 0 2u 0 2.005u {vdd})
 REN EN0 EN 1k
 VRA RA0 0 {vdd}
 RRA RA0 RANGE 1k
+VOV OV0 0 0
+ROV OV0 OVERTONE 1k
 CCLK CLK 0 50f
 CRDY READY 0 50f
 
@@ -31,7 +33,7 @@ CPB XOUT 0 1.5p
 CAB XIN XOUT 0.5p
 
 * analog blocks as transistors, the qualifier through d_cosim
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 
 .control
 set wr_singlescale

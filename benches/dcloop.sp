@@ -12,16 +12,18 @@ VEN EN0 0 {vdd}
 REN EN0 EN 1k
 VRA RA0 0 {vdd}
 RRA RA0 RANGE 1k
+VOV OV0 0 0
+ROV OV0 OVERTONE 1k
 .param r1=40 l1=14.07m c1=18f c0=4p
 XX XIN XOUT crystal r1={r1} l1={l1} c1={c1} c0={c0}
 
 * leaf blocks as in godpierce_xo_analog, with the loop opened at VGB and VCTL
 * The core's supply runs through VCORE so its current can be set for the regulated case.
-XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
+XBIAS VDD 0 IREF EN RANGE OVERTONE NB ENH ENL RNGH RNGL OVTH OVTL VDDQ RSTN xo_bias
 VCORE VDD VDDC 0
 XCORE VDDC 0 XIN XOUT NB VCTLC VGBC RNGH ENH ENL PRE xo_core
-XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN VGBS PRE PREB xo_servo
-XBANK 0 XIN XOUT RNGL xo_capbank
+XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN OVTH OVTL VGBS PRE PREB xo_servo
+XBANK 0 XIN XOUT RNGL OVTH xo_capbank
 XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
 XOTA VDD 0 VPK VREF NB ENH ENL RSTN VCTLO AMPOK xo_ota
 XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer

@@ -29,7 +29,7 @@ def deck(env, key):
     enable = f"pwl(0 {vdd} {FALL} {vdd} {FALL + 5e-9} 0)"
     step = 1 / fs / 50
     return common(env, crystal, "EN falling", enable) + motional_arm(crystal, seed, 1e-6) + f"""
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 
 * released state from the bench
 * The qualifier takes no part in the disable, and d_cosim stops on the step rejections at the EN edge.

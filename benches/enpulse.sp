@@ -13,6 +13,8 @@ VEN EN0 0 pwl(0 0 1u 0 1.005u {vdd} 12u {vdd} 12.005u 0 13u 0 13.005u {vdd})
 REN EN0 EN 1k
 VRA RA0 0 {vdd}
 RRA RA0 RANGE 1k
+VOV OV0 0 0
+ROV OV0 OVERTONE 1k
 CCLK CLK 0 50f
 CRDY READY 0 50f
 
@@ -34,7 +36,7 @@ CAB XIN XOUT 0.5p
 * analog blocks as transistors, the qualifier through d_cosim
 * The kit-cell qualifier needs steps of 0.1 ns at the squarer's edges, or its flops lose their
 * state, which would take hours over 1024 cycles. Its power-up with RSTN held low is qual_power's.
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 
 .control
 set wr_singlescale

@@ -44,7 +44,7 @@ LOOP_FREQUENCIES = np.logspace(1, 6, 501)
 def block_header(env, crystal, title):
     """Supplies, EN and RANGE and the bias block, for block runs without the crystal."""
     return supplies(env, crystal, f"model block run, {title}") + """
-XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
+XBIAS VDD 0 IREF EN RANGE OVERTONE NB ENH ENL RNGH RNGL OVTH OVTL VDDQ RSTN xo_bias
 """
 
 
@@ -442,10 +442,10 @@ def held_blocks(vctl):
     """The macro's leaf blocks as in godpierce_xo_analog, with VCTL held and the OTA's output loaded."""
     return f"""
 * leaf blocks, VCTL held through 1 kohm in place of the OTA's output
-XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
+XBIAS VDD 0 IREF EN RANGE OVERTONE NB ENH ENL RNGH RNGL OVTH OVTL VDDQ RSTN xo_bias
 XCORE VDD 0 XIN XOUT NB VCTLC VGB RNGH ENH ENL PRE xo_core
-XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN VGB PRE PREB xo_servo
-XBANK 0 XIN XOUT RNGL xo_capbank
+XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN OVTH OVTL VGB PRE PREB xo_servo
+XBANK 0 XIN XOUT RNGL OVTH xo_capbank
 XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
 XOTA VDD 0 VPK VREF NB ENH ENL RSTN VCTLO AMPOK xo_ota
 XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer

@@ -13,6 +13,8 @@ VEN EN0 0 {vdd}
 REN EN0 EN 1k
 VRA RA0 0 {vdd}
 RRA RA0 RANGE 1k
+VOV OV0 0 0
+ROV OV0 OVERTONE 1k
 
 * crystal with the motional arm removed: C0, package, board and third-overtone arm
 C0 XIN XOUT 4p
@@ -24,11 +26,11 @@ LM3 M3 M4 14.07m
 CM3 M4 XOUT 2f
 
 * leaf blocks as in godpierce_xo_analog, with the core's supply through VCORE
-XBIAS VDD 0 IREF EN RANGE NB ENH ENL RNGH RNGL VDDQ RSTN xo_bias
+XBIAS VDD 0 IREF EN RANGE OVERTONE NB ENH ENL RNGH RNGL OVTH OVTL VDDQ RSTN xo_bias
 VCORE VDD VDDC 0
 XCORE VDDC 0 XIN XOUT NB VCTL VGB RNGH ENH ENL PRE xo_core
-XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN VGB PRE PREB xo_servo
-XBANK 0 XIN XOUT RNGL xo_capbank
+XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN OVTH OVTL VGB PRE PREB xo_servo
+XBANK 0 XIN XOUT RNGL OVTH xo_capbank
 XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
 XOTA VDD 0 VPK VREF NB ENH ENL RSTN VCTLO AMPOK xo_ota
 XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer

@@ -12,12 +12,14 @@ VEN EN0 0 0
 REN EN0 EN 1k
 VRA RA0 0 {vdd}
 RRA RA0 RANGE 1k
+VOV OV0 0 0
+ROV OV0 OVERTONE 1k
 CCLK CLK 0 50f
 CRDY READY 0 50f
 XX XIN XOUT crystal_hi
 
 * qualifier as kit-cell transistors
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY godpierce_xo
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY godpierce_xo
 
 .control
 * A transient, not an operating point, gives the idle current, so no latch is left metastable.

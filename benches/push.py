@@ -83,7 +83,7 @@ def state_deck(env, key):
                "xdut.xbank.bi": plate, "xdut.xbank.bo": 0.0}
     initial = " ".join(f"v({net})={value:.6g}" for net, value in initial.items())
     return common(env, crystal, "pushing state") + motional_arm(crystal, seed, 1e-9) + f"""
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 {released(env)}
 .ic {initial}
 
@@ -155,7 +155,7 @@ def measured_deck(env, key, vdd, values, means, seed):
     initial = " ".join(f"v({net})={value:.6g}" for net, value in supply_state(values, means, vdd).items())
     step = period / STEPS
     return common(supply, crystal, f"pushing at {vdd} V") + motional_arm(crystal, seed, 1e-9) + f"""
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 {released(supply)}
 .ic {initial}
 

@@ -11,6 +11,8 @@ VEN EN0 0 {vdd}
 REN EN0 EN 1k
 VRA RA0 0 {vdd}
 RRA RA0 RANGE 1k
+VOV OV0 0 0
+ROV OV0 OVERTONE 1k
 CCLK CLK 0 50f
 CRDY READY 0 50f
 
@@ -24,7 +26,7 @@ CAB XIN XOUT 0.5p
 * 1 A test current across the pins
 IT XOUT XIN dc 0 ac 1
 
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY godpierce_xo
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY godpierce_xo
 
 .control
 ac lin 3 10e6 30e6

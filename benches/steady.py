@@ -94,7 +94,7 @@ ESD SD 0 XOUT 0 1
 ESG SG 0 xdut.xcore.g 0 1
 XSENSE SD SG 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 * release held on so CLK runs into its load
 {released(env)}
 .control
@@ -173,7 +173,7 @@ def seeded_deck(env, key, point):
     initial = " ".join(f"v({net})={value:.6g}" for net, value in point["state"].items())
     # C1 starts charged, so the arm rings at the regulated current from the start.
     return common(env, crystal, "seeded") + motional_arm(crystal, seed, 1e-9) + f"""
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 * release held on, so the run need not count the qualifier's 1024 cycles
 {released(env)}
 .ic {initial}

@@ -31,7 +31,7 @@ def wake_deck(env, key):
 * analog blocks as transistors, the qualifier through d_cosim
 * Under this run's steps of up to 50 ns the kit-cell flops lose their state at CKRAW's edges, and
 * the qualifier's own power-up with RSTN low is qual_power's.
-XDUT VDD 0 XIN XOUT IREF EN RANGE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 {cosim_qualifier(env, key)}
 
 .control

@@ -19,7 +19,7 @@ def series_fs(crystal):
 
 
 def supplies(env, crystal, title, enable=None):
-    """Header, supplies, the bench reference, EN and RANGE.
+    """Header, supplies, the bench reference, EN, RANGE and OVERTONE.
 
     EN is high unless enable gives its source.
     """
@@ -39,6 +39,8 @@ VEN EN0 0 {enable}
 REN EN0 EN 1k
 VRA RA0 0 {vdd * crystal['range']}
 RRA RA0 RANGE 1k
+VOV OV0 0 {vdd * crystal.get('overtone', 0)}
+ROV OV0 OVERTONE 1k
 """
 
 

@@ -1,5 +1,5 @@
 * XOUT DC servo: PI amplifier that holds the mean of XOUT at 0.47 VDD through VGB
-.subckt xo_servo VDD VSS XOUT XIN NB ENH ENL RSTN VGB PRE PREB
+.subckt xo_servo VDD VSS XOUT XIN NB ENH ENL RSTN OVTH OVTL VGB PRE PREB
 
 * reference, 0.47 VDD from a 400 kohm divider
 * The switch is a header, so VR falls to VSS in power-down and no current runs from the
