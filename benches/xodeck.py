@@ -13,6 +13,16 @@ CRYSTALS = {
     "lo": {"range": 0, "fs": 5e6, "r1": 80.0, "l1": 84.4e-3, "c1": 12e-15, "c0": 3.5e-12},
 }
 
+# third-overtone crystals in the overtone mode, with their board traps
+# r1, l1 and c1 name the running mode's arm (the third overtone), so the fundamental crystals'
+# deck parts serve both. The fundamental and the fifth overtone stay in the static part.
+OVERTONE_CRYSTALS = {
+    "ovt_hi": {"range": 1, "overtone": 1, "fs": 10e6, "r1": 120.0, "l1": 126.7e-3, "c1": 2e-15,
+               "c0": 4e-12, "trap_l": 8.2e-6, "trap_q": 40, "cblock": 1e-9},
+    "ovt_lo": {"range": 0, "overtone": 1, "fs": 5e6, "r1": 240.0, "l1": 760e-3, "c1": 1.333e-15,
+               "c0": 3.5e-12, "trap_l": 27e-6, "trap_q": 40, "cblock": 1e-9},
+}
+
 
 def series_fs(crystal):
     return 1.0 / (2 * math.pi * math.sqrt(crystal["l1"] * crystal["c1"]))
@@ -75,6 +85,8 @@ CAB XIN XOUT 0.5p
 """
     if not overtone:
         return text
+    if crystal.get("overtone"):
+        return text + other_modes(crystal) + trap(crystal)
     return text + f"""
 * third-overtone arm
 RM3 XIN M3 {9 * crystal['r1']}
@@ -83,37 +95,23 @@ CM3 M4 XOUT {crystal['c1'] / 9}
 """
 
 
-def released(env):
-    """The qualifier's outputs from the bench: RELEASE held high, RDYQ low, CKRAW loaded as by its flops."""
-    return f"""VREL REL0 0 {float(env['SIGNOFF_VDD'])}
-RREL REL0 RELEASE 1k
-RRDY RDYQ 0 100k
-CCK CKRAW 0 10f
-"""
-
-
-def motional_arm(crystal, seed, release):
-    """The crystal's motional arm with C1 charged to seed volts until release seconds."""
+def other_modes(crystal):
+    """An overtone crystal's fundamental and fifth-overtone arms, Cn = 9 C3 / n^2 and Rn = n^2 R3 / 9."""
     return f"""
-* motional arm, C1 charged at the start and released
-RM1 XIN M1 {crystal['r1']}
-LM1 M1 M2 {crystal['l1']}
-CM1 M2 M5 {crystal['c1']}
-VSEED M5 XOUT pwl(0 {seed:.6g} {release:.6g} {seed:.6g} {release + 10e-9:.6g} 0)
+* fundamental and fifth-overtone arms
+RMF XIN MF1 {crystal['r1'] / 9}
+LMF MF1 MF2 {crystal['l1']}
+CMF MF2 XOUT {9 * crystal['c1']}
+RM5 XIN M51 {25 * crystal['r1'] / 9}
+LM5 M51 M52 {crystal['l1']}
+CM5 M52 XOUT {9 * crystal['c1'] / 25}
 """
 
 
-def cosim_qualifier(env, key):
-    """The d_cosim qualifier include, pointed at the Icarus image through a link of its own for each range."""
-    text = (ROOT / "benches/include/qualifier_cosim.inc").read_text()
-    image = ROOT / "build/xo_qualifier.vvp"
-    if not image.is_file():
-        raise MeasurementError(f"{image} is missing; run make build")
-    # ngspice lowercases the d_cosim path, so it is given as a lowercase link in the run folder.
-    link = Path(env["SIGNOFF_DIR"]) / f"qualifier_{key}.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(image)
-    return text.replace("$ROOT/build/xo_qualifier.vvp", link.name)
-
-
+def trap(crystal, scale=1.0, q=None):
+    """The board trap from XOUT to VSS, its inductor scaled by scale, its loss from Q at the overtone."""
+    return f"""
+* board trap
+.include {ROOT}/benches/include/overtone.inc
+XTRAP XOUT 0 trap l={scale * crystal['trap_l']:.6g} q={q or crystal['trap_q']} f={crystal['fs']:.6g} cblock={crystal['cblock']:.6g}
+"""
