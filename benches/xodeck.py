@@ -115,3 +115,39 @@ def trap(crystal, scale=1.0, q=None):
 .include {ROOT}/benches/include/overtone.inc
 XTRAP XOUT 0 trap l={scale * crystal['trap_l']:.6g} q={q or crystal['trap_q']} f={crystal['fs']:.6g} cblock={crystal['cblock']:.6g}
 """
+
+
+def released(env):
+    """The qualifier's outputs from the bench: RELEASE held high, RDYQ low, CKRAW loaded as by its flops."""
+    return f"""VREL REL0 0 {float(env['SIGNOFF_VDD'])}
+RREL REL0 RELEASE 1k
+RRDY RDYQ 0 100k
+CCK CKRAW 0 10f
+"""
+
+
+def motional_arm(crystal, seed, release):
+    """The crystal's motional arm with C1 charged to seed volts until release seconds."""
+    return f"""
+* motional arm, C1 charged at the start and released
+RM1 XIN M1 {crystal['r1']}
+LM1 M1 M2 {crystal['l1']}
+CM1 M2 M5 {crystal['c1']}
+VSEED M5 XOUT pwl(0 {seed:.6g} {release:.6g} {seed:.6g} {release + 10e-9:.6g} 0)
+"""
+
+
+def cosim_qualifier(env, key):
+    """The d_cosim qualifier include, pointed at the Icarus image through a link of its own for each range."""
+    text = (ROOT / "benches/include/qualifier_cosim.inc").read_text()
+    image = ROOT / "build/xo_qualifier.vvp"
+    if not image.is_file():
+        raise MeasurementError(f"{image} is missing; run make build")
+    # ngspice lowercases the d_cosim path, so it is given as a lowercase link in the run folder.
+    link = Path(env["SIGNOFF_DIR"]) / f"qualifier_{key}.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    return text.replace("$ROOT/build/xo_qualifier.vvp", link.name)
+
+
