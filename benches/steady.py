@@ -23,7 +23,7 @@ from xomeasure import (  # noqa: E402
     unwarp_trapezoidal,
 )
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, motional_arm, released, report, series_fs  # noqa: E402
+from xodeck import CRYSTALS, common, counting_qualifier, motional_arm, released, report, series_fs  # noqa: E402
 
 # drive steps around the motional current of the regulated swing, and the cycles each settles for
 # The centre is the crossing that the drive steps have found at the three corners: 0.66 to 0.70 mA
@@ -287,10 +287,26 @@ def run_range(env, key):
     return results, notes
 
 
+def qualifier_current(env):
+    """The kit-cell qualifier's VDDQ current at each range's frequency, from its run at the corner."""
+    figures = run_deck(counting_qualifier(env), Path(env["SIGNOFF_DIR"]), "qualifier")
+    if figures.get("qualifier_counting") != 1:
+        raise MeasurementError("the kit-cell qualifier did not count")
+    return {key: 1e-6 * figures[f"qualifier_{key}_ua"] for key in CRYSTALS}
+
+
 def main():
     env = signoff_environment()
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
-    report([run_range(env, key) for key in CRYSTALS])
+    outcomes = [run_range(env, key) for key in CRYSTALS]
+
+    # The seeded run holds RELEASE from the bench, so the qualifier's VDDQ current is added here.
+    qualifier = qualifier_current(env)
+    for key, (results, notes) in zip(CRYSTALS, outcomes):
+        results[f"idd_analog_{key}_ua"] = results[f"idd_{key}_ua"]
+        results[f"idd_qualifier_{key}_ua"] = 1e6 * qualifier[key]
+        results[f"idd_{key}_ua"] += 1e6 * qualifier[key]
+    report(outcomes)
 
 
 if __name__ == "__main__":

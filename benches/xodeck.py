@@ -151,3 +151,65 @@ def cosim_qualifier(env, key):
     return text.replace("$ROOT/build/xo_qualifier.vvp", link.name)
 
 
+# qualifier's current: cycles from reset to the count, and the cycles each current is averaged over
+START_CYCLES = 6
+COUNTED_CYCLES = 16
+
+
+def counting_qualifier(env):
+    """The kit-cell qualifier counting at 10 MHz and at 5 MHz; prints its VDDQ current at each.
+
+    The count is the qualifier's busiest state, so its current bounds the current after release,
+    when the counter's clock is stopped and only the synchronisers, the release flop and the
+    clock gate's latch still toggle. The released state itself would need 1024 cycles of the
+    kit cells at sub-ns steps, about ten minutes a corner.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    cycles = START_CYCLES + COUNTED_CYCLES
+    start = 10e-9
+    sources, measures = [], []
+    for key, fs in (("hi", 10e6), ("lo", 5e6)):
+        period = 1.0 / fs
+        sources.append(f"pulse(0 {vdd} {start:.6g} 0.3n 0.3n {period / 2 - 0.3e-9:.6g} {period:.6g} {cycles})")
+        begin = start + START_CYCLES * period
+        measures += [
+            f"meas tran iq_{key} avg i(VQ) from={begin:.6g} to={begin + COUNTED_CYCLES * period:.6g}",
+            f"let qualifier_{key}_ua = -iq_{key}*1e6",
+            f'echo "qualifier_{key}_ua = $&qualifier_{key}_ua"',
+        ]
+        start += cycles * period + 100e-9
+    measure_text = "\n".join(measures)
+    return f"""* godpierce_xo qualifier current while counting, {env['SIGNOFF_CORNER']}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.option num_threads=1 method=trap
+
+* rail through the header's on-resistance, RSTN and AMPOK high from the start
+VQ VQS 0 {vdd}
+RQ VQS VDDQ 20
+VRS RSS 0 pwl(0 0 5n 0 6n {vdd})
+RRS RSS RSTN 1k
+VAM AMS 0 {vdd}
+RAM AMS AMPOK 1k
+
+* CKRAW at 10 MHz, then at 5 MHz, through the squarer's output resistance
+* The two sources are in series, and only one of them runs at a time.
+VCHI CKS CKLO {sources[0]}
+VCLO CKLO 0 {sources[1]}
+RCK CKS CKRAW 1k
+
+XQ VDDQ 0 CKRAW RSTN AMPOK RELEASE RDYQ xo_qualifier
+CREL RELEASE 0 5f
+CRDY RDYQ 0 5f
+
+.control
+save i(VQ) v(xq.count_0)
+tran 0.1n {start:.6g} 0 1n
+meas tran count_low min v(xq.count_0) from={10e-9 + START_CYCLES * 1e-7:.6g} to={10e-9 + cycles * 1e-7:.6g}
+meas tran count_high max v(xq.count_0) from={10e-9 + START_CYCLES * 1e-7:.6g} to={10e-9 + cycles * 1e-7:.6g}
+let counting = (count_high - count_low) gt {vdd / 2}
+echo "qualifier_counting = $&counting"
+{measure_text}
+.endc
+.end
+"""

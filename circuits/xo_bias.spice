@@ -67,4 +67,22 @@ XA3 RSTB ENH AM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XA4 AM QD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA5 RSTN RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA6 RSTN RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates until drawn, 0.15 fF/um of met1 and met2 over the planned route
+* Plain capacitors, since they stand for wiring and not for a drawn device.
+CWND ND VSS 9f
+CWQS1 QS1 VSS 2.25f
+CWQS2 QS2 VSS 2.25f
+CWQD QD VSS 4.5f
+CWRSTB RSTB VSS 2.25f
+CWAM AM VSS 0.75f
+CWENL ENL VSS 60f
+CWENH ENH VSS 60f
+CWRNGL RNGL VSS 45f
+CWRNGH RNGH VSS 45f
+CWOVTL OVTL VSS 30f
+CWOVTH OVTH VSS 45f
+CWNB NB VSS 60f
+CWVDDQ VDDQ VSS 22.5f
+CWRSTN RSTN VSS 45f
 .ends

@@ -87,4 +87,21 @@ XMS4 C1 RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2
 XMS5 C2 ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * no wire-load estimate; the benches load VCTL and AMPOK
+
+* wire load estimates until drawn, 0.15 fF/um of met1 and met2 over the planned route
+* Plain capacitors, since they stand for wiring and not for a drawn device.
+CWTAIL TAIL VSS 4.5f
+CWSA SA VSS 2.25f
+CWSB SB VSS 2.25f
+CWDIO DIO VSS 6f
+CWRLS RLS VSS 1.5f
+CWVTH VTH VSS 6f
+CWCT CT VSS 3f
+CWCD CD VSS 3f
+CWC1 C1 VSS 4.5f
+CWC2H C2H VSS 1.5f
+CWC2 C2 VSS 3f
+CWC3 C3 VSS 2.25f
+CWVCTL VCTL VSS 22.5f
+CWAMPOK AMPOK VSS 15f
 .ends

@@ -75,4 +75,16 @@ XRG1P READYB RDYQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as
 XRG2P READYB RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRON READY READYB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XROP READY READYB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire load estimates until drawn, 0.15 fF/um of met1 and met2 over the planned route
+* Plain capacitors, since they stand for wiring and not for a drawn device.
+CWG G VSS 2.25f
+CWVB VB VSS 9f
+CWVH VH VSS 6f
+CWA1 A1 VSS 18f
+CWA2 A2 VSS 6f
+CWENB ENB VSS 15f
+CWCKRAW CKRAW VSS 9f
+CWCLKB CLKB VSS 3f
+CWREADYB READYB VSS 3f
 .ends
