@@ -105,6 +105,34 @@ def duty_plot(runs, out):
     fig.savefig(out)
 
 
+def trap_plot(run, out):
+    """Re Z(XIN, XOUT) of the trap bench at its tolerance ends and nominal, Q 40, both ranges."""
+    ranges = {"hi": ("high", 10e6, 120.0), "lo": ("low", 5e6, 240.0)}
+    fig, axes = plt.subplots(1, 2, figsize=(8, 5), dpi=100, sharey=True)
+    for axis, (key, (name, fs, r3)) in zip(axes, ranges.items()):
+        for tolerance, color in (("0.9", "tab:red"), ("1", "tab:blue"), ("1.1", "tab:green")):
+            data = read_wrdata(run / f"trap_{key}_l{tolerance}_q40.dat")
+            label = "nominal" if tolerance == "1" else f"inductor x{tolerance}"
+            axis.plot(data["frequency"] / 1e6, data["rz"], color=color, label=label)
+        marks = ((fs / 3, -r3 / 9, "-R1"), (fs, -r3, "-R3"), (fs, -4 * r3, "-4 R3"), (5 * fs / 3, -25 * r3 / 18, "-R5/2"))
+        for freq, level, mark in marks:
+            axis.plot([freq / 1e6 * 0.93, freq / 1e6 * 1.07], [level, level], color="black", linewidth=2)
+            axis.annotate(mark, (freq / 1e6 * 1.08, level), fontsize=8, va="center",
+                          bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
+        for freq in (fs / 3, fs, 5 * fs / 3):
+            axis.axvline(freq / 1e6, color="gray", linestyle=":", linewidth=0.8)
+        axis.axhline(0, color="gray", linewidth=0.8)
+        axis.set_xlim(fs / 4e6, 2 * fs / 1e6)
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_title(f"{name} range, {fs / 1e6:g} MHz overtone, Q 40", fontsize=9)
+    axes[0].set_ylabel("Re Z(XIN, XOUT) (ohm)")
+    axes[0].legend(fontsize=8, loc="upper right")
+    fig.suptitle("Board trap, overtone mode, full gain: trap bench at tt\n"
+                 "extracted core and detector, schematic for the rest", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main():
     # the spec folder of a godpierce_xo run, this checkout's by default
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/godpierce_xo/spec"
@@ -115,6 +143,7 @@ def main():
     model_plot(spec / "model/ss_cold", out / "model_startup.png")
     samples = {corner: sorted((spec / "duty").glob(f"{corner}_sample_*/post.log")) for corner in ("tt", "ss_cold", "ff_hot")}
     duty_plot(samples, out / "duty_samples.png")
+    trap_plot(spec / "trap/tt", out / "trap_real_part.png")
 
 
 if __name__ == "__main__":
