@@ -1,7 +1,7 @@
 # godpierce_xo
 CONFIG := signoff/godpierce_xo.toml
 SIM := signoff sim $(CONFIG)
-BENCHES := rneg steady duty wake dcloop pdown boot enpulse noise push
+BENCHES := rneg steady duty wake dcloop pdown boot enpulse noise push trap trapring
 PYTHON ?= python3
 
 .PHONY: all build layout model test pytest signoff $(BENCHES) enfall flow qualifier qualifier-sim clean

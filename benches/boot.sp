@@ -38,9 +38,40 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEA
 .control
 set wr_singlescale
 set wr_vecnames
+save v(xout) v(xin) v(clk) v(ampok)
+
 * Steps of T/25 keep the swing, since the trapezoidal rule loses no amplitude. They shift the
 * frequency by about -0.5%, which this run does not measure.
-tran 4n 420u 0 4n
+* The run stops once CLK has run for 500 cycles and XOUT's swing over its last 5 us is within 0.8%
+* of that 45 us earlier. The post script then judges the drift over those 500 cycles against 1%.
+stop when time > 330u
+tran 4n 450u 0 4n
+let held = 0
+let tnow = time[length(time)-1]
+while held = 0
+  let t1 = tnow - 50u
+  let t2 = tnow - 45u
+  let t3 = tnow - 5u
+  meas tran early pp v(xout) from=$&t1 to=$&t2
+  meas tran late pp v(xout) from=$&t3 to=$&tnow
+  meas tran clk_early max v(clk) from=$&t1 to=$&t2
+  let drift = abs(late / early - 1)
+  if (drift < 0.008) and (clk_early > 0.8)
+    let held = 1
+  else
+    if tnow > 440u
+      let held = 1
+    else
+      delete all
+      let tnext = tnow + 10u
+      stop when time > $&tnext
+      resume
+      let tnow = time[length(time)-1]
+    end
+  end
+end
+let end_us = tnow * 1e6
+echo "boot_end_us = $&end_us"
 wrdata boot.dat v(xout) v(xin) v(clk) v(ampok)
 .endc
 .end

@@ -42,7 +42,17 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEA
 set wr_singlescale
 set wr_vecnames
 * No frequency or swing is measured after the pulse, so the step is 25 points a cycle.
+* The run stops 1 us after READY first rises, once both figures can be read.
+save v(en) v(rstn) v(vddq) v(clk) v(ready) v(xout)
+stop when v(ready) > 0.8
 tran 4n 135u 0 4n
+let tnow = time[length(time)-1]
+if tnow < 134u
+  delete all
+  let tnext = tnow + 1u
+  stop when time > $&tnext
+  resume
+end
 wrdata enpulse.dat v(en) v(rstn) v(vddq) v(clk) v(ready) v(xout)
 .endc
 .end

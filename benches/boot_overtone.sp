@@ -1,0 +1,54 @@
+godpierce_xo boot from EN in the overtone mode, high range
+.include circuits/godpierce_xo.spice
+.include benches/include/board.inc
+.include benches/include/overtone.inc
+.include $ROOT/benches/include/qualifier_cosim.inc
+.option num_threads=1 method=trap klu
+
+* supplies and pins; EN rises at 2 us with a 5 ns edge
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+XREF VDDB IREF bench_reference
+VEN EN0 0 pwl(0 0 2u 0 2.005u {vdd})
+REN EN0 EN 1k
+VRA RA0 0 {vdd}
+RRA RA0 RANGE 1k
+VOV OV0 0 {vdd}
+ROV OV0 OVERTONE 1k
+CCLK CLK 0 50f
+CRDY READY 0 50f
+
+* overtone crystal, its third-overtone arm seeded with 300 V on C3, released at EN
+* Through sqrt(L/C3) = 7.96 Mohm that rings at 38 uA, under 10% of the regulated motional
+* current, so the swing starts under 10% of the regulated swing.
+RM3 XIN M3 120
+LM3 M3 M4 126.7m
+CM3 M4 M5 2f
+VSEED M5 XOUT pwl(0 300 2u 300 2.01u 0)
+* fundamental and fifth-overtone arms at rest
+RMF XIN MF1 13.333
+LMF MF1 MF2 126.7m
+CMF MF2 XOUT 18f
+RM5 XIN M51 333.33
+LM5 M51 M52 126.7m
+CM5 M52 XOUT 0.72f
+C0 XIN XOUT 4p
+CPA XIN 0 1.5p
+CPB XOUT 0 1.5p
+CAB XIN XOUT 0.5p
+
+* board trap, nominal
+XTRAP XOUT 0 trap l=8.2u q=40 f=10e6 cblock=1n
+
+* analog blocks as transistors, the qualifier through d_cosim
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+
+.control
+set wr_singlescale
+set wr_vecnames
+* Steps of T/25 keep the swing, since the trapezoidal rule loses no amplitude. They shift the
+* frequency by about -0.5%, which this run does not measure.
+tran 4n 2.5m 0 4n
+wrdata boot.dat v(xout) v(xin) v(clk) v(ampok)
+.endc
+.end
