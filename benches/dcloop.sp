@@ -2,6 +2,7 @@ godpierce_xo XOUT servo loop gain
 .include circuits/godpierce_xo.spice
 .include benches/include/board.inc
 .include benches/include/crystal.inc
+.include benches/include/overtone.inc
 .option num_threads=1
 
 * supplies and pins
@@ -12,10 +13,24 @@ VEN EN0 0 {vdd}
 REN EN0 EN 1k
 VRA RA0 0 {vdd}
 RRA RA0 RANGE 1k
-VOV OV0 0 0
+VOV OV0 0 {vdd*ovt}
 ROV OV0 OVERTONE 1k
+.param ovt=0
+
+* crystals and trap, each on the pins through a link of 1 ohm or 1 Tohm, so one deck runs both modes
 .param r1=40 l1=14.07m c1=18f c0=4p
-XX XIN XOUT crystal r1={r1} l1={l1} c1={c1} c0={c0}
+.param fund=1 ovthi=1e12 ovtlo=1e12 traplink=1e12 trapl=8.2u trapf=10e6
+RFA XIN FA {fund}
+RFB XOUT FB {fund}
+XX FA FB crystal r1={r1} l1={l1} c1={c1} c0={c0}
+RHA XIN HA {ovthi}
+RHB XOUT HB {ovthi}
+XOH HA HB crystal_overtone_hi
+RLA XIN LA {ovtlo}
+RLB XOUT LB {ovtlo}
+XOL LA LB crystal_overtone_lo
+RTR XOUT TR {traplink}
+XTRAP TR 0 trap l={trapl} q=40 f={trapf} cblock=1n
 
 * leaf blocks as in godpierce_xo_analog, with the loop opened at VGB and VCTL
 * The core's supply runs through VCORE so its current can be set for the regulated case.
@@ -48,7 +63,9 @@ define loopgain(vs, vc, iv) ((-vs/vc)*(iv/(1-iv)) - 1)/((-vs/vc) + (iv/(1-iv)) +
 
 set worst = 1000
 set slowest = 1e9
-foreach k 1 2 3 4
+set worst_ovt = 1000
+set slowest_ovt = 1e9
+foreach k 1 2 3 4 5 6 7 8
   if $k = 1
     set case = hi_rest
   end
@@ -67,6 +84,30 @@ foreach k 1 2 3 4
     reset
     alter VRA dc = 0
   end
+  if $k = 5
+    * overtone mode with its crystal and the trap, and reset brings RANGE back high
+    set case = ovt_hi_rest
+    alterparam ovt=1
+    alterparam fund=1e12
+    alterparam ovthi=1
+    alterparam traplink=1
+    reset
+  end
+  if $k = 6
+    set case = ovt_hi_hold
+  end
+  if $k = 7
+    set case = ovt_lo_rest
+    alterparam ovthi=1e12
+    alterparam ovtlo=1
+    alterparam trapl=27u
+    alterparam trapf=5e6
+    reset
+    alter VRA dc = 0
+  end
+  if $k = 8
+    set case = ovt_lo_hold
+  end
   alter RLINK resistance = 1
   alter RHOLD resistance = 1e12
   if $k = 2
@@ -83,6 +124,25 @@ foreach k 1 2 3 4
     alter RHOLD resistance = 1
     dc VHOLD 0.3 1.6 0.005
     meas dc vreg when i(VCORE)=19u
+    alter VHOLD dc = $&vreg
+  end
+  * The overtone mode regulates at about three times the fundamental's core current, since R3 is
+  * three times the fundamental crystal's R1 and the core's negative resistance at fs is nearly the
+  * same in both modes.
+  if $k = 6
+    * 60 uA, 72 uA with its mirrors
+    alter RLINK resistance = 1e12
+    alter RHOLD resistance = 1
+    dc VHOLD 0.3 1.6 0.005
+    meas dc vreg when i(VCORE)=72u
+    alter VHOLD dc = $&vreg
+  end
+  if $k = 8
+    * 45 uA, 57 uA with its mirrors
+    alter RLINK resistance = 1e12
+    alter RHOLD resistance = 1
+    dc VHOLD 0.3 1.6 0.005
+    meas dc vreg when i(VCORE)=57u
     alter VHOLD dc = $&vreg
   end
   op
@@ -105,16 +165,27 @@ foreach k 1 2 3 4
   let fck = fc/1e3
   echo "fc_$case = $&fck"
   echo "pm_$case = $&pm"
-  if pm < $worst
-    set worst = $&pm
-  end
-  if fck < $slowest
-    set slowest = $&fck
+  if $k < 5
+    if pm < $worst
+      set worst = $&pm
+    end
+    if fck < $slowest
+      set slowest = $&fck
+    end
+  else
+    if pm < $worst_ovt
+      set worst_ovt = $&pm
+    end
+    if fck < $slowest_ovt
+      set slowest_ovt = $&fck
+    end
   end
   alter @VINJ[acmag] = 0
   alter @IINJ[acmag] = 0
 end
 echo "pm_deg = $worst"
 echo "fc_min_khz = $slowest"
+echo "pm_ovt_deg = $worst_ovt"
+echo "fc_ovt_min_khz = $slowest_ovt"
 .endc
 .end

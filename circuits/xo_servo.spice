@@ -67,6 +67,13 @@ XRPM VREP RPD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=3
 XRND VREP VREP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPU RPD PRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* replica at 5.3 uA in the overtone mode, between the two ranges' balance points
+* The servo's low-frequency gain is small with the trap fitted, so VGB must start near its final
+* level. At 6 uA the low range (11 source units against 15 NMOS units) left XOUT 40 mV low for
+* tens of microseconds after PRE.
+XRK1 VREP NB RKS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=2 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XRK2 RKS PX VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * precharge switches on VGB and the PI capacitor
 XSGN VREP PRE VGB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSGP VREP PREB VGB VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,6 +87,39 @@ XXT XH XM VSS sky130_fd_pr__res_high_po w=0.5 l=32.42
 XXB XM VSS VSS sky130_fd_pr__res_high_po w=0.5 l=28.72
 XXN XM PRE XIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXP XM PREB XIN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* overtone mode: a lead from XOUT into VGB, and the pair at half its tail
+* The trap's 1 nF DC block on XOUT moves the pole of Rg into the core's gate down to 30 to 50 kHz.
+* A 100 kohm and 4 pF path from XOUT then carries the loop through its crossover above that
+* pole. The pair's PI path lags there, so 80 nA of its tail is taken away to keep it under the lead.
+XTH1 TAIL NB THS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=13.3 nf=1 ad=0.131 as=0.131 pd=1.48 ps=1.48
+XTH2 THS OVTH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switch sits on XOUT, so the lead does not load the crystal in the fundamental mode.
+XLN XOUT OVTH LD0 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP XOUT OVTL LD0 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRL LD0 LD1 VSS sky130_fd_pr__res_high_po w=0.35 l=106.7
+XCL VGB LD1 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+* 0.7 pF on VGB with the 100 kohm cuts the carrier on VGB to 0.15 to 0.23 of XOUT's at 10 MHz
+XCV VGB BV sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+XSV BV OVTH VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* XOUT precharge in the overtone mode, gated by PRE and OVTH
+XPXA PXB PRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPXB PXB OVTH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPXC PXB PRE PXN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPXD PXN OVTH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPXE PX PXB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXF PX PXB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 0.47 VDD divider on XOUT, 1.1 and 1.0 kohm
+* About 560 ohm with the switches charges the trap's 1 nF block through its inductor with a time
+* constant of 0.53 to 0.66 us over the corners, five of them within the shortest precharge window
+* (2.7 us at ff_hot). It draws up to 3 mA for those few microseconds, only in the overtone mode.
+* The header is 0.35 um long because at 0.15 um it leaked 1.7 uA into the clamped XOUT at ff_hot.
+XOH OH PXB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XOT OH XOUT VSS sky130_fd_pr__res_high_po w=5.73 l=18.26
+XOB XOUT OB VSS sky130_fd_pr__res_high_po w=5.73 l=16.33
+XOL OB PX VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * power-down: VGB and the tail mirror off
 XPDG VGB ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
