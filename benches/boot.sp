@@ -40,12 +40,14 @@ set wr_singlescale
 set wr_vecnames
 save v(xout) v(xin) v(clk) v(ampok)
 
-* Steps of T/25 keep the swing, since the trapezoidal rule loses no amplitude. They shift the
-* frequency by about -0.5%, which this run does not measure.
+* ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices, here the
+* qualifier's bridges. xtrtol keeps the default of 7, as in the decks without the qualifier, with
+* steps of at most T/50, which this run needs for the swing but not for a frequency.
+set xtrtol=7
 * The run stops once CLK has run for 500 cycles and XOUT's swing over its last 5 us is within 0.8%
 * of that 45 us earlier. The post script then judges the drift over those 500 cycles against 1%.
 stop when time > 330u
-tran 4n 450u 0 4n
+tran 2n 450u 0 2n
 let held = 0
 let tnow = time[length(time)-1]
 while held = 0

@@ -38,7 +38,7 @@ CPB XOUT 0 1.5p
 CAB XIN XOUT 0.5p
 
 * board trap, nominal
-XTRAP XOUT 0 trap l=8.2u q=40 f=10e6 cblock=1n
+XTRAP XOUT 0 trap_hi
 
 * analog blocks as transistors, the qualifier through d_cosim
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
@@ -46,9 +46,42 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEA
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps of T/25 keep the swing, since the trapezoidal rule loses no amplitude. They shift the
-* frequency by about -0.5%, which this run does not measure.
-tran 4n 2.5m 0 4n
+save v(xout) v(xin) v(clk) v(ampok)
+
+* ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices, here the
+* qualifier's bridges. xtrtol keeps the default of 7, as in the decks without the qualifier, with
+* steps of at most T/50, which this run needs for the swing but not for a frequency.
+set xtrtol=7
+* The run stops once CLK has run for 500 cycles and XOUT's swing over its last 5 us is within 0.8%
+* of that 45 us earlier. The post script then judges the drift over those 500 cycles against 1%.
+stop when time > 1.5m
+tran 2n 4m 0 2n
+let held = 0
+let tnow = time[length(time)-1]
+while held = 0
+  let t1 = tnow - 50u
+  let t2 = tnow - 45u
+  let t3 = tnow - 5u
+  meas tran early pp v(xout) from=$&t1 to=$&t2
+  meas tran late pp v(xout) from=$&t3 to=$&tnow
+  meas tran clk_early max v(clk) from=$&t1 to=$&t2
+  let drift = abs(late / early - 1)
+  if (drift < 0.008) and (clk_early > 0.8)
+    let held = 1
+  else
+    if tnow > 3.99m
+      let held = 1
+    else
+      delete all
+      let tnext = tnow + 20u
+      stop when time > $&tnext
+      resume
+      let tnow = time[length(time)-1]
+    end
+  end
+end
+let end_us = tnow * 1e6
+echo "boot_end_us = $&end_us"
 wrdata boot.dat v(xout) v(xin) v(clk) v(ampok)
 .endc
 .end

@@ -19,7 +19,7 @@ ROV OV0 OVERTONE 1k
 
 * crystals and trap, each on the pins through a link of 1 ohm or 1 Tohm, so one deck runs both modes
 .param r1=40 l1=14.07m c1=18f c0=4p
-.param fund=1 ovthi=1e12 ovtlo=1e12 traplink=1e12 trapl=8.2u trapf=10e6
+.param fund=1 ovthi=1e12 ovtlo=1e12 traphi=1e12 traplo=1e12
 RFA XIN FA {fund}
 RFB XOUT FB {fund}
 XX FA FB crystal r1={r1} l1={l1} c1={c1} c0={c0}
@@ -29,8 +29,10 @@ XOH HA HB crystal_overtone_hi
 RLA XIN LA {ovtlo}
 RLB XOUT LB {ovtlo}
 XOL LA LB crystal_overtone_lo
-RTR XOUT TR {traplink}
-XTRAP TR 0 trap l={trapl} q=40 f={trapf} cblock=1n
+RTH XOUT TH {traphi}
+XTH TH 0 trap_hi
+RTL XOUT TL {traplo}
+XTL TL 0 trap_lo
 
 * leaf blocks as in godpierce_xo_analog, with the loop opened at VGB and VCTL
 * The core's supply runs through VCORE so its current can be set for the regulated case.
@@ -90,7 +92,7 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam ovt=1
     alterparam fund=1e12
     alterparam ovthi=1
-    alterparam traplink=1
+    alterparam traphi=1
     reset
   end
   if $k = 6
@@ -100,8 +102,8 @@ foreach k 1 2 3 4 5 6 7 8
     set case = ovt_lo_rest
     alterparam ovthi=1e12
     alterparam ovtlo=1
-    alterparam trapl=27u
-    alterparam trapf=5e6
+    alterparam traphi=1e12
+    alterparam traplo=1
     reset
     alter VRA dc = 0
   end

@@ -42,6 +42,9 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEA
 set wr_singlescale
 set wr_vecnames
 * No frequency or swing is measured after the pulse, so the step is 25 points a cycle.
+* ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices, here the
+* qualifier's bridges. xtrtol keeps the default of 7, as in the decks without the qualifier.
+set xtrtol=7
 * The run stops 1 us after READY first rises, once both figures can be read.
 save v(en) v(rstn) v(vddq) v(clk) v(ready) v(xout)
 stop when v(ready) > 0.8

@@ -20,7 +20,7 @@ OVERTONE_CRYSTALS = {
     "ovt_hi": {"range": 1, "overtone": 1, "fs": 10e6, "r1": 120.0, "l1": 126.7e-3, "c1": 2e-15,
                "c0": 4e-12, "trap_l": 12e-6, "trap_q": 40, "cblock": 1e-9},
     "ovt_lo": {"range": 0, "overtone": 1, "fs": 5e6, "r1": 240.0, "l1": 760e-3, "c1": 1.333e-15,
-               "c0": 3.5e-12, "trap_l": 24e-6, "trap_q": 40, "cblock": 1.5e-9},
+               "c0": 3.5e-12, "trap_l": 24e-6, "trap_q": 40, "cblock": 1e-9},
 }
 
 

@@ -39,5 +39,5 @@ CT T2 B {cblock}
 XT A B trap l={scale*12u} q={q} f=10e6 cblock=1n
 .ends
 .subckt trap_lo A B scale=1 q=40
-XT A B trap l={scale*24u} q={q} f=5e6 cblock=1.5n
+XT A B trap l={scale*24u} q={q} f=5e6 cblock=1n
 .ends

@@ -34,6 +34,9 @@ def main():
     at_release = swings[max(cycle - 2, 0):cycle + 1].mean()
 
     print(f"swing_hi_vpp = {swings[-50:].mean():.5g}")
+    last = edges[-51:]
+    if last.size == 51:
+        print(f"clk_mhz = {50 / (last[-1] - last[0]) / 1e6:.6g}")
     print(f"drift_hi_pct = {100 * drift:.4g}")
     print(f"release_us = {1e6 * (first - 2e-6):.5g}")
     print(f"swing_release_hi_vpp = {at_release:.5g}")
