@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 BENCHES := rneg steady duty wake dcloop pdown boot enpulse noise push trap trapring
 PYTHON ?= python3
 
-.PHONY: all build layout model test pytest signoff $(BENCHES) enfall flow qualifier qualifier-sim clean
+.PHONY: all build layout model test pytest signoff $(BENCHES) enfall boot_overtone flow qualifier qualifier-sim clean
 
 all: build
 
@@ -60,6 +60,10 @@ flow:
 enfall: build
 	signoff sim records/records.toml enfall --corner ss_cold
 	signoff sim records/records.toml enfall --corner ff_hot
+
+# overtone mode, transistor start from a seed under a tenth of the swing, at tt, recorded in doc/
+boot_overtone: build
+	signoff sim records/records.toml boot_overtone --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

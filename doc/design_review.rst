@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 keeps each finding, its fix and the run that covers it. Findings DR-1 to DR-11 come from the first
 review of the plan. R2-1 to R2-6 come from a second reading of the plan against the specification,
 and were checked here on the circuits as built. R3-1 to R3-6 come from a review of the first circuit,
-and each is covered by a run that CI makes at every corner.
+and each is covered by a run that CI makes at every corner. R4-1 to R4-5 come from a review of
+the landed macro, and R5-1 to R5-4 from a review of the plan's third-overtone mode with AC runs of
+the landed core.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +184,77 @@ and each is covered by a run that CI makes at every corner.
        command benches run their ranges one after the other.
      - .ci/run prints its wall time and CPU time, 24 min 55 s and 120 min 11 s on 8 cores on a
        clean clone with the model, noise, push, qual and flow benches
+   * - R4-1
+     - xo_bias, xo_servo, xo_capbank, xo_ota and xo_squarer carried no estimated wire loads, so
+       the duty figures and the servo's margin came from wire-free nodes.
+     - medium
+     - Each internal net of those five blocks, and each net a block drives to the others, carries
+       a capacitor to VSS of 0.15 fF per um of its planned route, marked as an estimate until the
+       block is drawn.
+     - duty (rows duty_hi, duty_lo and squarer_bias with 30 samples at three corners) and dcloop
+       (rows servo and servo_crossover) on the loaded netlists
+   * - R4-2
+     - idd_hi left out the qualifier's VDDQ current, since steady's seeded run holds RELEASE from
+       a bench source.
+     - medium
+     - steady runs the kit-cell qualifier at the corner, counting at 10 MHz and at 5 MHz, and adds
+       its VDDQ current to each range's supply current. The count is the qualifier's busiest
+       state, so the figure bounds its current after release.
+     - steady (row idd_hi, with idd_analog_hi_ua and idd_qualifier_hi_ua printed beside it)
+   * - R4-3
+     - The model's start-up was timed from the seed, while the row counts from EN.
+     - low
+     - The model bench runs the bias, core and servo from an EN step at the corner and adds EN to
+       RSTN and the settling of the gate and XOUT to every start-up figure.
+     - model (rows startup_hi, startup_lo, trap_startup_hi and trap_startup_lo at ss_cold, with
+       start_delay_us printed)
+   * - R4-4
+     - The datasheet gave other drive-cycle counts for the model's transistor swing than the
+       bench used.
+     - low
+     - The model bench prints the counts it uses, and the datasheet takes them from the run.
+     - model (agree_cycles_hi and agree_cycles_lo printed; rows agree_hi and agree_lo)
+   * - R4-5
+     - CI's wall time depended on the order in which signoff starts the benches, with boot at
+       22.5 minutes and steady at about 17 minutes a corner.
+     - medium
+     - ngspice lowers trtol to 1 in every deck that holds the d_cosim qualifier, so boot and
+       enpulse now keep the default of 7 (xtrtol). boot and enpulse stop once their figures can be
+       read, and the overtone mode's records run one range a run.
+     - .ci/run prints its wall and CPU time; the datasheet lists each bench's minutes
+   * - R5-1
+     - The overtone's negative resistance collapses where the trap's resonance with XOUT nears the
+       overtone, and the kit's MIM corner and the inductor's tolerance move XOUT's leftover
+       capacitance there together.
+     - high
+     - The traps (12 uH in the high range, 24 uH in the low range, each with a 1 nF DC block) sit
+       0.75 and 0.83 of the overtone from it, with 18 pF (high) and 39 pF (low) switched onto
+       XOUT. In the high range XIN keeps one 7 pF plate with an NMOS of about 380 ohm in its
+       return, which adds a loss flat in frequency, and its other plate floats.
+     - trap (rows trap_overtone_*, trap_fundamental_* and trap_fifth_*, each the worst of the
+       inductor at -10%, nominal and +10% and Q 40 and 30, at three corners); trapring (rows
+       trap_ring_hi and trap_ring_lo); crossings
+   * - R5-2
+     - The trap's DC block is a plain capacitor on XOUT at the servo's frequencies, so the
+       servo's margin fell to 27 to 39 degrees and XOUT settled late after EN.
+     - high
+     - In the overtone mode the servo takes a lead path from XOUT (100 kohm and 4 pF into VGB),
+       half of its tail and 0.7 pF on VGB, and a 0.47 VDD divider of about 560 ohm charges XOUT
+       and the DC block while PRE is high.
+     - dcloop with the overtone crystals and traps (rows trap_servo and trap_servo_crossover at
+       three corners); wake (row trap_wake)
+   * - R5-3
+     - Without the trap an overtone crystal starts on its fundamental, and CLK is released at a
+       third of the frequency with READY high.
+     - medium
+     - The datasheet states it with the untrapped figures, and the integrator checks CLK against
+       the radio's reference once after assembly.
+     - trap prints the untrapped real parts at fs/3, fs and 5 fs/3
+   * - R5-4
+     - A transistor start from a small seed does not fit CI in the overtone mode.
+     - medium
+     - CI shows the mode with the AC rows, a seeded run at the setpoint and the model at ss_cold.
+       `make boot_overtone` runs the transistor start from a seed under a tenth of the swing at
+       tt, high range, and its result is recorded in the datasheet.
+     - steady_overtone (rows trap_swing_*, trap_clk_*, trap_duty_*, trap_idd_hi and trap_hold_*);
+       model (trap_startup_hi and trap_startup_lo); the boot_overtone record
