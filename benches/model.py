@@ -11,23 +11,42 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from xomeasure import MeasurementError, fundamental, interpolate_where, read_wrdata  # noqa: E402
+from xomeasure import MeasurementError, crossings, fundamental, interpolate_where, read_wrdata  # noqa: E402
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, crystal_static, motional_arm, report, series_fs, supplies  # noqa: E402
+from xomeasure.waveform import settle_time  # noqa: E402
+from xodeck import CRYSTALS, common, crystal_static, motional_arm, report, series_fs, supplies, trap  # noqa: E402
 import steady  # noqa: E402
+from steady import crystal_for  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 # qualifier latency after AMPOK: two synchroniser edges, 1024 counted edges, then a falling edge
 RELEASE_CYCLES = 2 + 1024 + 0.5
 
+# steps a cycle in the overtone model's runs, which are several million steps long
+# The trapezoidal rule keeps a lossless cycle's amplitude at any step. At N steps a cycle it slows
+# every envelope's growth or decay by 1 + (pi / N)^2 and reads the frequency low by (pi / N)^2 / 3,
+# here 2.5% and 0.82%.
+OVERTONE_STEPS = 20
+
 # model run: steps a cycle, and lengths in motional time constants
 # A run that sees no release by the first length is repeated once at the second.
-MODEL_STEPS = 40
-MODEL_TAUS = {"hi": 3.5, "lo": 3.5}
+MODEL_STEPS = {"hi": 40, "lo": 40, "ovt_hi": OVERTONE_STEPS, "ovt_lo": OVERTONE_STEPS}
+MODEL_TAUS = {"hi": 3.5, "lo": 3.5, "ovt_hi": 10.5, "ovt_lo": 10.5}
 MODEL_TAUS_LONG = 12.0
 # the model's regulated swing is its mean over this many cycles at the end of the run
 SWING_CYCLES = 50
+
+# XOUT's frequency over the cycles before release, and how far it may lie from the running mode
+RATE_CYCLES = 100
+MODE_TOLERANCE = 0.05
+
+# start delay: EN steps at EN_STEP, and the core's gate counts as settled once it stays within
+# GATE_BAND of its mean over the run's last GATE_FLAT
+EN_STEP = 1e-6
+DELAY_RUN = 200e-6
+GATE_BAND = 0.010
+GATE_FLAT = 20e-6
 
 # detector amplitudes, XOUT volts, each held 8 us
 DETECTOR_AMPS = [0.30, 0.36, 0.42, 0.48, 0.54]
@@ -58,7 +77,7 @@ def corner_temperature():
 
 
 def core_deck(env, key):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     vdd = float(env["SIGNOFF_VDD"])
     return block_header(env, crystal, "core") + f"""
 * XOUT held at the servo's level, VCTL and the gate bias through 1 kohm
@@ -137,7 +156,7 @@ def tanh_fit(x, y, rising):
 
 def pins_deck(env, key):
     """Y parameters of the macro's pins at fs, at rest and full gain, without the crystal."""
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     fs = series_fs(crystal)
     vdd = float(env["SIGNOFF_VDD"])
     return supplies(env, crystal, "model block run, pin admittances") + held_blocks(vdd) + f"""
@@ -182,7 +201,7 @@ echo "y22i = $&y22i"
 
 
 def analyse_pins(figures, key):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     w = 2 * math.pi * series_fs(crystal)
     y = {name: complex(figures[f"{name}r"], figures[f"{name}i"]) for name in ("y11", "y12", "y21", "y22")}
     active = y["y21"] - y["y12"]
@@ -199,7 +218,7 @@ def analyse_pins(figures, key):
 
 def loop_deck(env, key):
     """Detector and OTA as in the macro, XOUT driven at each amplitude, then a release step."""
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     vdd = float(env["SIGNOFF_VDD"])
     fs = series_fs(crystal)
     step = 1 / fs / DETECTOR_STEPS
@@ -266,7 +285,7 @@ def analyse_detector(figures):
 
 def ota_deck(env, key, vref):
     """OTA with its inputs from sources at the detector's VREF, swept across its transfer."""
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     return block_header(env, crystal, "OTA transfer") + f"""
 VIR IRS 0 DC {vref:.5f}
 RIR IRS IREFI 10k
@@ -303,7 +322,7 @@ def analyse_ota(folder, key, vdd):
 
 
 def ota_pole_deck(env, key, vref, difference):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     return block_header(env, crystal, "OTA pole") + f"""
 VIR IRS 0 DC {vref:.5f}
 RIR IRS IREFI 10k
@@ -328,7 +347,7 @@ echo "ota_pole = $&fpole"
 
 def squarer_deck(env, key):
     """XIN's amplitude at which CKRAW starts, from a slow amplitude ramp."""
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     vdd = float(env["SIGNOFF_VDD"])
     fs = series_fs(crystal)
     ramp, top = 20e-6, 0.05
@@ -355,7 +374,7 @@ echo "squarer_amplitude = $&amp"
 
 
 def model_deck(env, key, parameters, taus):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1 / fs
     tau = 2 * crystal["l1"] / crystal["r1"]
@@ -395,22 +414,38 @@ BENV ENV 0 V = sqrt(v(xout)^2 + (ddt(v(xout)) / {2 * math.pi * fs:.9g})^2)
 
 .control
 {osdi}
-tran {stop / 2000:.6g} {stop:.6g} 0 {period / MODEL_STEPS:.6g}
+save v(xin) v(xout) v(vctl) v(env) i(VSEED)
+tran {stop / 2000:.6g} {stop:.6g} 0 {period / MODEL_STEPS[key]:.6g}
 * a crossing that never comes leaves -1
 let t_ampok = -1
 let t_squarer = -1
+let edge_first = -1
+let edge_last = -1
 meas tran t_ampok when v(vctl)={ota['ampok_vctl']:.5f} fall=1
 meas tran t_squarer when v(xin)={parameters['squarer_amplitude']:.5f} rise=1
 meas tran xout_pp pp v(xout) from={stop - SWING_CYCLES * period:.9g} to={stop:.9g}
 meas tran xin_pp pp v(xin) from={stop - SWING_CYCLES * period:.9g} to={stop:.9g}
 meas tran motional_pp pp i(VSEED) from={stop - SWING_CYCLES * period:.9g} to={stop:.9g}
 meas tran vctl_end avg v(vctl) from={stop - SWING_CYCLES * period:.9g} to={stop:.9g}
+
+* XOUT's rising zero crossings over the last {RATE_CYCLES} cycles before release
+let t_release = t_ampok
+if t_squarer > t_ampok
+  let t_release = t_squarer
+end
+let t_window = t_release + {(RELEASE_CYCLES - RATE_CYCLES) * period:.9g}
+meas tran edge_first when v(xout)=0 rise=1 from=$&t_window
+meas tran edge_last when v(xout)=0 rise={RATE_CYCLES + 1} from=$&t_window
+let edge_span = edge_last - edge_first
+
 echo "xout_pp = $&xout_pp"
 echo "xin_pp = $&xin_pp"
 echo "motional_pp = $&motional_pp"
 echo "vctl_end = $&vctl_end"
 echo "t_ampok = $&t_ampok"
 echo "t_squarer = $&t_squarer"
+echo "edge_first = $&edge_first"
+echo "edge_span = $&edge_span"
 linearize v(env) v(vctl)
 wrdata envelope_{key}.dat v(env) v(vctl)
 .endc
@@ -419,20 +454,81 @@ wrdata envelope_{key}.dat v(env) v(vctl)
 
 
 def run_model(env, folder, key, parameters):
-    """Model from 1 uV; start-up in motional time constants, or the run's length if it never releases."""
-    crystal = CRYSTALS[key]
+    """Model from 1 uV: its figures, the release in seconds, XOUT's frequency before it, and a note.
+
+    A run with no release, or one that releases on another mode of the crystal, gives no release
+    time and a note that says why.
+    """
+    crystal = crystal_for(key)
     fs = series_fs(crystal)
     tau = 2 * crystal["l1"] / crystal["r1"]
     for taus in (MODEL_TAUS[key], MODEL_TAUS_LONG):
         figures = run_deck(model_deck(env, key, parameters, taus), folder, f"model_{key}",
-                           may_fail=("t_ampok", "t_squarer"))
+                           may_fail=("t_ampok", "t_squarer", "edge_first", "edge_last"))
         if figures["t_ampok"] > 0 and figures["t_squarer"] > 0:
-            start = max(figures["t_ampok"], figures["t_squarer"])
-            release = start + RELEASE_CYCLES / fs
+            release = max(figures["t_ampok"], figures["t_squarer"]) + RELEASE_CYCLES / fs
             if release < (taus - 0.3) * tau:
-                return figures, release / tau, None
-    note = f"range {key}: no release within {MODEL_TAUS_LONG} tau; start-up printed as that length"
-    return figures, MODEL_TAUS_LONG, note
+                break
+    else:
+        return figures, None, None, f"range {key}: no release within {MODEL_TAUS_LONG} tau"
+    rate = release_frequency(figures)
+    if abs(rate / fs - 1) > MODE_TOLERANCE:
+        return figures, None, rate, (f"range {key}: released at {rate / 1e6:.4f} MHz, "
+                                     f"off the running mode at {fs / 1e6:.4f} MHz")
+    return figures, release, rate, None
+
+
+def delay_deck(env, key):
+    """The macro from an EN step with the crystal at rest and the qualifier's outputs at reset."""
+    crystal = crystal_for(key)
+    vdd = float(env["SIGNOFF_VDD"])
+    enable = f"pwl(0 0 {EN_STEP} 0 {EN_STEP + 5e-9:.9g} {vdd})"
+    # The motional arms carry no DC, so they are left out, or the EN step would start the crystal.
+    board = trap(crystal) if crystal.get("overtone") else ""
+    return common(env, crystal, "start delay from EN", enable, overtone=False) + board + f"""
+XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
+RREL RELEASE 0 100k
+RRDY RDYQ 0 100k
+CCK CKRAW 0 10f
+
+.control
+save v(rstn) v(xdut.xcore.g)
+tran 20n {DELAY_RUN:.6g} 0 50n
+wrdata delay_{key}.dat v(rstn) v(xdut.xcore.g)
+.endc
+.end
+"""
+
+
+def start_delay(env, folder, key):
+    """EN to RSTN's rise, and EN to the core's gate settled, in seconds, from the macro's run."""
+    run_deck(delay_deck(env, key), folder, f"delay_{key}")
+    data = read_wrdata(folder / f"delay_{key}.dat")
+    return delay_from_record(data["time"], data["v(rstn)"], data["v(xdut.xcore.g)"], float(env["SIGNOFF_VDD"]))
+
+
+def delay_from_record(t, rstn, gate, vdd):
+    """EN to RSTN's first rise through half the rail, and EN to the gate within GATE_BAND of its end.
+
+    EN rises at EN_STEP. The gate cannot count as settled before RSTN has risen, since it is
+    held at VGB until then.
+    """
+    rises = crossings(t, rstn, vdd / 2, rising=True)
+    rises = rises[rises > EN_STEP]
+    if rises.size == 0:
+        raise MeasurementError("RSTN does not rise after EN")
+    reset = float(rises[0]) - EN_STEP
+    return reset, max(reset, settle_time(t, gate, EN_STEP, GATE_BAND, GATE_FLAT))
+
+
+def release_frequency(figures):
+    """XOUT's frequency from the first of RATE_CYCLES + 1 rising zero crossings and their span.
+
+    The span is taken in the deck, since the two times are printed to six digits only.
+    """
+    if not (figures["edge_first"] > 0 and figures["edge_span"] > 0):
+        raise MeasurementError(f"XOUT has no {RATE_CYCLES} whole cycles before release")
+    return RATE_CYCLES / figures["edge_span"]
 
 
 # transistors and loop
@@ -460,7 +556,7 @@ RHOLD VHOLD VCTLC 1k
 
 def held_deck(env, key, vctl):
     """Macro's blocks with VCTL held at the regulated level and a current injected into XOUT."""
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     return common(env, crystal, "XOUT's DC path at the regulated current") + held_blocks(vctl) + f"""
 IINJ 0 XOUT dc 0 ac 1
 
@@ -512,7 +608,7 @@ def bessel_i1(x):
 
 def net_negative_resistance(parameters, key, current, x):
     """-Re Z(XIN, XOUT) of the model's pin network at fs, C0 and board kept, motional arms removed."""
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     w = 2 * math.pi * series_fs(crystal)
     core, pins = parameters["core"], parameters["pins"]
     share = current / core["ib_full"]
@@ -536,7 +632,7 @@ def loop_margin(parameters, point, share, key):
     mean current follows m = T b + (1 - T) x r u, where r = I1/I0 and T is the servo's share of
     a current into XOUT. The detector and OTA give b = gI dVCTL/dA A u / Ib / (1 + s tau_loop).
     """
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     tau = 2 * crystal["l1"] / crystal["r1"]
     r1 = crystal["r1"]
     core, pins, detector, ota = (parameters[name] for name in ("core", "pins", "detector", "ota"))
@@ -588,7 +684,7 @@ def model_bias(core, vctl):
 
 def transistor_swing(env, folder, key, motional_amp):
     """Regulated swing of the transistors from three drive steps around the model's motional current."""
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     cycles = DRIVE_CYCLES[key]
     amps = [share * motional_amp for share in DRIVE_SHARES]
     deck = steady.drive_deck(env, key, amps, cycles, "drive", steady.DRIVE_STEPS)
@@ -630,7 +726,7 @@ def crossing(xs, ys, target):
 
 
 def run_range(env, key):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     temp_c = corner_temperature()
@@ -665,17 +761,25 @@ def run_range(env, key):
                  f"loop tau {(detector['tau'] + parameters['ota_tau']) * 1e6:.2f} us, "
                  f"squarer from {parameters['squarer_amplitude'] * 1e3:.1f} mV")
 
-    # the model from 1 uV
-    point, startup, note = run_model(env, folder, key, parameters)
-    results = {f"startup_{key}_tau": startup}
-    if note:
-        # With no release the model has no regulated point, so the swing and loop figures are
-        # not printed and their rows fail as unmeasured.
-        notes.append(note + "; no regulated point, so no swing or loop figures")
-        return results, notes
+    # the model from 1 uV, timed from EN by the macro's own start delay
+    rstn, delay = start_delay(env, folder, key)
+    point, release, rate, note = run_model(env, folder, key, parameters)
     tau = 2 * crystal["l1"] / crystal["r1"]
+    results = {f"rstn_delay_{key}_us": 1e6 * rstn, f"start_delay_{key}_us": 1e6 * delay}
+    if rate is not None:
+        results[f"release_freq_{key}_mhz"] = rate / 1e6
+    if note:
+        # With no release on the running mode the model has no regulated point, so the swing and
+        # loop figures are not printed and their rows fail as unmeasured.
+        notes.append(note + f"; start-up printed as {MODEL_TAUS_LONG} tau, and no swing or loop figures")
+        results[f"startup_{key}_tau"] = MODEL_TAUS_LONG
+        return results, notes
+    results[f"startup_{key}_tau"] = (delay + release) / tau
     results[f"swing_model_{key}_vpp"] = point["xout_pp"]
     results[f"ampok_model_{key}_tau"] = point["t_ampok"] / tau
+    if crystal.get("overtone"):
+        # The overtone mode's swing and hold come from its seeded transistor run.
+        return results, notes
 
     # the transistors' regulated swing, and the loop at the model's regulated point
     motional_amp = point["motional_pp"] / 2
@@ -684,6 +788,7 @@ def run_range(env, key):
     results[f"swing_transistor_{key}_vpp"] = swing
     results[f"fundamental_transistor_{key}_vpp"] = fundamental_swing
     results[f"swing_err_{key}_pct"] = 100 * abs(point["xout_pp"] - swing) / swing
+    results[f"agree_cycles_{key}"] = DRIVE_CYCLES[key]
 
     run_deck(held_deck(env, key, point["vctl_end"]), folder, f"held_{key}")
     share, gm_held = servo_transfer(folder, key)
@@ -699,8 +804,11 @@ def run_range(env, key):
 
 def main():
     env = signoff_environment()
+    keys = sys.argv[1:] or list(CRYSTALS)
+    for key in keys:
+        crystal_for(key)
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
-    report([run_range(env, key) for key in CRYSTALS])
+    report([run_range(env, key) for key in keys])
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ from xomeasure import (  # noqa: E402
     unwarp_trapezoidal,
 )
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, motional_arm, released, report, series_fs  # noqa: E402
+from xodeck import CRYSTALS, OVERTONE_CRYSTALS, common, motional_arm, released, report, series_fs  # noqa: E402
 
 # drive steps around the motional current of the regulated swing, and the cycles each settles for
 # The centre is the crossing that the drive steps have found at the three corners: 0.66 to 0.70 mA
@@ -63,8 +63,16 @@ STATE_NETS = [
 ]
 
 
+def crystal_for(key):
+    """The crystal of a range key, fundamental (hi, lo) or third overtone (ovt_hi, ovt_lo)."""
+    crystals = {**CRYSTALS, **OVERTONE_CRYSTALS}
+    if key not in crystals:
+        raise MeasurementError(f"no crystal for range {key}")
+    return crystals[key]
+
+
 def drive_deck(env, key, amps, cycles, tag, steps):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1.0 / fs
     step = cycles * period
@@ -108,7 +116,7 @@ wrdata {tag}_{key}.dat v(xin) v(xout) i(VDD) v(clk) i(VDRIVE) {VDSAT}
 
 
 def measure_drive(folder, key, amps, cycles, tag, figures):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1.0 / fs
     data = read_wrdata(Path(folder) / f"{tag}_{key}.dat")
@@ -166,7 +174,7 @@ def regulated_point(steps, r1):
 
 
 def seeded_deck(env, key, point):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1.0 / fs
     seed = point["amp"] / (2 * math.pi * fs * crystal["c1"])
@@ -187,7 +195,7 @@ wrdata seeded_{key}.dat v(xout) v(clk) i(VDD)
 
 
 def measure_seeded(folder, key, point):
-    crystal = CRYSTALS[key]
+    crystal = crystal_for(key)
     fs = series_fs(crystal)
     data = read_wrdata(Path(folder) / f"seeded_{key}.dat")
     t, vout, clk = data["time"], data["v(xout)"], data["v(clk)"]
@@ -245,13 +253,12 @@ def retry_window(tried, r1):
     return [end / FINE_SPACING ** 2, end / FINE_SPACING, end]
 
 
-def run_range(env, key):
-    """Drive steps, the regulated point, then the seeded run, for one range."""
-    crystal = CRYSTALS[key]
+def run_range(env, key, centre, cycles):
+    """Drive steps around centre amperes, each settling for cycles, the regulated point, then the seeded run."""
+    crystal = crystal_for(key)
     folder = Path(env["SIGNOFF_DIR"])
     results, notes = {}, []
-    cycles = SETTLE_CYCLES[key]
-    amps = [share * DRIVE_CENTRE[key] for share in FINE_SHARES]
+    amps = [share * centre for share in FINE_SHARES]
     tried = []
     for attempt in range(FINE_TRIES):
         figures = run_deck(drive_deck(env, key, amps, cycles, "drive", DRIVE_STEPS), folder, f"drive_{key}")
@@ -290,7 +297,7 @@ def run_range(env, key):
 def main():
     env = signoff_environment()
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
-    report([run_range(env, key) for key in CRYSTALS])
+    report([run_range(env, key, DRIVE_CENTRE[key], SETTLE_CYCLES[key]) for key in CRYSTALS])
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from model import bessel_ratio, crossing, tanh_fit  # noqa: E402
+from model import EN_STEP, bessel_ratio, crossing, delay_from_record, release_frequency, tanh_fit  # noqa: E402
 from xomeasure import MeasurementError  # noqa: E402
 
 
@@ -59,3 +59,48 @@ def test_bessel_log_slope_numerically():
     expected = x * (math.log(ratio_high[0]) - math.log(ratio_low[0])) / (2 * step)
     _, slope = bessel_ratio(np.array([x]))
     assert slope[0] == pytest.approx(expected, rel=1e-5)
+
+
+def test_release_frequency_of_known_edges():
+    assert release_frequency({"edge_first": 1.2e-2, "edge_span": 100 / 9.95e6}) == pytest.approx(9.95e6)
+    # on the fundamental the same count of edges takes three times as long
+    assert release_frequency({"edge_first": 1.2e-2, "edge_span": 300 / 9.95e6}) == pytest.approx(3.3167e6, rel=1e-4)
+
+
+def test_release_frequency_refuses_missing_or_swapped_edges():
+    # the deck leaves -1 in a measure that fails, so a missing last edge gives a negative span
+    with pytest.raises(MeasurementError):
+        release_frequency({"edge_first": -1, "edge_span": 0})
+    with pytest.raises(MeasurementError):
+        release_frequency({"edge_first": 1.2e-2, "edge_span": -1.2e-2 - 1})
+
+
+def delay_record(reset_at, gate_tau):
+    """RSTN rising reset_at after EN, and the gate falling by 0.2 V with gate_tau from then on."""
+    t = np.arange(0, 200e-6, 20e-9)
+    rstn = np.where(t > EN_STEP + reset_at, 1.8, 0.0)
+    after = np.clip(t - EN_STEP - reset_at, 0, None)
+    gate = 0.6 + 0.2 * np.exp(-after / gate_tau)
+    return t, rstn, gate
+
+
+def test_delay_from_record_known_answer():
+    t, rstn, gate = delay_record(3e-6, 5e-6)
+    reset, settle = delay_from_record(t, rstn, gate, 1.8)
+    assert reset == pytest.approx(3e-6, abs=0.05e-6)
+    # 0.2 V decays into the 10 mV band after 5 us times ln 20
+    assert settle == pytest.approx(3e-6 + 5e-6 * math.log(20), abs=0.05e-6)
+
+
+def test_delay_from_record_is_at_least_the_reset():
+    t, rstn, gate = delay_record(4e-6, 5e-6)
+    gate = np.full_like(t, 0.7)
+    assert delay_from_record(t, rstn, gate, 1.8) == pytest.approx((4e-6, 4e-6), abs=0.05e-6)
+
+
+def test_delay_from_record_refuses_a_missing_reset_or_a_moving_gate():
+    t, rstn, gate = delay_record(3e-6, 5e-6)
+    with pytest.raises(MeasurementError):
+        delay_from_record(t, np.zeros_like(t), gate, 1.8)
+    with pytest.raises(MeasurementError):
+        delay_from_record(*delay_record(3e-6, 100e-6), 1.8)
