@@ -41,8 +41,8 @@ SWING_CYCLES = 50
 RATE_CYCLES = 100
 MODE_TOLERANCE = 0.05
 
-# start delay: EN steps at EN_STEP, and the core's gate counts as settled once it stays within
-# GATE_BAND of its mean over the run's last GATE_FLAT
+# start delay: EN steps at EN_STEP, and the core's gate and XOUT count as settled once they stay
+# within GATE_BAND of their means over the run's last GATE_FLAT, as in the wake bench
 EN_STEP = 1e-6
 DELAY_RUN = 200e-6
 GATE_BAND = 0.010
@@ -492,33 +492,34 @@ RRDY RDYQ 0 100k
 CCK CKRAW 0 10f
 
 .control
-save v(rstn) v(xdut.xcore.g)
+save v(rstn) v(xdut.xcore.g) v(xout)
 tran 20n {DELAY_RUN:.6g} 0 50n
-wrdata delay_{key}.dat v(rstn) v(xdut.xcore.g)
+wrdata delay_{key}.dat v(rstn) v(xdut.xcore.g) v(xout)
 .endc
 .end
 """
 
 
 def start_delay(env, folder, key):
-    """EN to RSTN's rise, and EN to the core's gate settled, in seconds, from the macro's run."""
+    """EN to RSTN's rise, and EN to the core's bias settled, in seconds, from the macro's run."""
     run_deck(delay_deck(env, key), folder, f"delay_{key}")
     data = read_wrdata(folder / f"delay_{key}.dat")
-    return delay_from_record(data["time"], data["v(rstn)"], data["v(xdut.xcore.g)"], float(env["SIGNOFF_VDD"]))
+    levels = [data["v(xdut.xcore.g)"], data["v(xout)"]]
+    return delay_from_record(data["time"], data["v(rstn)"], levels, float(env["SIGNOFF_VDD"]))
 
 
-def delay_from_record(t, rstn, gate, vdd):
-    """EN to RSTN's first rise through half the rail, and EN to the gate within GATE_BAND of its end.
+def delay_from_record(t, rstn, levels, vdd):
+    """EN to RSTN's first rise through half the rail, and EN to the last of levels within GATE_BAND of its end.
 
-    EN rises at EN_STEP. The gate cannot count as settled before RSTN has risen, since it is
-    held at VGB until then.
+    EN rises at EN_STEP. The core's bias counts as settled once its gate and XOUT are both within
+    the band, and never before RSTN has risen, since the gate is held at VGB until then.
     """
     rises = crossings(t, rstn, vdd / 2, rising=True)
     rises = rises[rises > EN_STEP]
     if rises.size == 0:
         raise MeasurementError("RSTN does not rise after EN")
     reset = float(rises[0]) - EN_STEP
-    return reset, max(reset, settle_time(t, gate, EN_STEP, GATE_BAND, GATE_FLAT))
+    return reset, max([reset] + [settle_time(t, level, EN_STEP, GATE_BAND, GATE_FLAT) for level in levels])
 
 
 def release_frequency(figures):

@@ -86,21 +86,30 @@ def delay_record(reset_at, gate_tau):
 
 def test_delay_from_record_known_answer():
     t, rstn, gate = delay_record(3e-6, 5e-6)
-    reset, settle = delay_from_record(t, rstn, gate, 1.8)
+    reset, settle = delay_from_record(t, rstn, [gate], 1.8)
     assert reset == pytest.approx(3e-6, abs=0.05e-6)
     # 0.2 V decays into the 10 mV band after 5 us times ln 20
     assert settle == pytest.approx(3e-6 + 5e-6 * math.log(20), abs=0.05e-6)
 
 
+def test_delay_from_record_takes_the_later_level_in_either_order():
+    t, rstn, fast = delay_record(3e-6, 5e-6)
+    slow = delay_record(3e-6, 10e-6)[2]
+    expected = 3e-6 + 10e-6 * math.log(20)
+    assert delay_from_record(t, rstn, [fast, slow], 1.8)[1] == pytest.approx(expected, abs=0.05e-6)
+    assert delay_from_record(t, rstn, [slow, fast], 1.8)[1] == pytest.approx(expected, abs=0.05e-6)
+
+
 def test_delay_from_record_is_at_least_the_reset():
     t, rstn, gate = delay_record(4e-6, 5e-6)
-    gate = np.full_like(t, 0.7)
-    assert delay_from_record(t, rstn, gate, 1.8) == pytest.approx((4e-6, 4e-6), abs=0.05e-6)
+    level = np.full_like(t, 0.7)
+    assert delay_from_record(t, rstn, [level], 1.8) == pytest.approx((4e-6, 4e-6), abs=0.05e-6)
 
 
-def test_delay_from_record_refuses_a_missing_reset_or_a_moving_gate():
+def test_delay_from_record_refuses_a_missing_reset_or_a_moving_level():
     t, rstn, gate = delay_record(3e-6, 5e-6)
     with pytest.raises(MeasurementError):
-        delay_from_record(t, np.zeros_like(t), gate, 1.8)
+        delay_from_record(t, np.zeros_like(t), [gate], 1.8)
+    t, rstn, gate = delay_record(3e-6, 100e-6)
     with pytest.raises(MeasurementError):
-        delay_from_record(*delay_record(3e-6, 100e-6), 1.8)
+        delay_from_record(t, rstn, [gate], 1.8)
