@@ -421,6 +421,8 @@ let t_ampok = -1
 let t_squarer = -1
 let edge_first = -1
 let edge_last = -1
+let end_first = -1
+let end_last = -1
 meas tran t_ampok when v(vctl)={ota['ampok_vctl']:.5f} fall=1
 meas tran t_squarer when v(xin)={parameters['squarer_amplitude']:.5f} rise=1
 meas tran xout_pp pp v(xout) from={stop - SWING_CYCLES * period:.9g} to={stop:.9g}
@@ -438,6 +440,11 @@ meas tran edge_first when v(xout)=0 rise=1 from=$&t_window
 meas tran edge_last when v(xout)=0 rise={RATE_CYCLES + 1} from=$&t_window
 let edge_span = edge_last - edge_first
 
+* and over {RATE_CYCLES} cycles at the end of the run, on whatever mode it runs
+meas tran end_first when v(xout)=0 rise=1 from={stop - 4 * RATE_CYCLES * period:.9g}
+meas tran end_last when v(xout)=0 rise={RATE_CYCLES + 1} from={stop - 4 * RATE_CYCLES * period:.9g}
+let end_span = end_last - end_first
+
 echo "xout_pp = $&xout_pp"
 echo "xin_pp = $&xin_pp"
 echo "motional_pp = $&motional_pp"
@@ -446,6 +453,8 @@ echo "t_ampok = $&t_ampok"
 echo "t_squarer = $&t_squarer"
 echo "edge_first = $&edge_first"
 echo "edge_span = $&edge_span"
+echo "end_first = $&end_first"
+echo "end_span = $&end_span"
 linearize v(env) v(vctl)
 wrdata envelope_{key}.dat v(env) v(vctl)
 .endc
@@ -464,14 +473,14 @@ def run_model(env, folder, key, parameters):
     tau = 2 * crystal["l1"] / crystal["r1"]
     for taus in (MODEL_TAUS[key], MODEL_TAUS_LONG):
         figures = run_deck(model_deck(env, key, parameters, taus), folder, f"model_{key}",
-                           may_fail=("t_ampok", "t_squarer", "edge_first", "edge_last"))
+                           may_fail=("t_ampok", "t_squarer", "edge_first", "edge_last", "end_first", "end_last"))
         if figures["t_ampok"] > 0 and figures["t_squarer"] > 0:
             release = max(figures["t_ampok"], figures["t_squarer"]) + RELEASE_CYCLES / fs
             if release < (taus - 0.3) * tau:
                 break
     else:
         return figures, None, None, f"range {key}: no release within {MODEL_TAUS_LONG} tau"
-    rate = release_frequency(figures)
+    rate = crossing_rate(figures, "edge")
     if abs(rate / fs - 1) > MODE_TOLERANCE:
         return figures, None, rate, (f"range {key}: released at {rate / 1e6:.4f} MHz, "
                                      f"off the running mode at {fs / 1e6:.4f} MHz")
@@ -522,14 +531,14 @@ def delay_from_record(t, rstn, levels, vdd):
     return reset, max([reset] + [settle_time(t, level, EN_STEP, GATE_BAND, GATE_FLAT) for level in levels])
 
 
-def release_frequency(figures):
+def crossing_rate(figures, name):
     """XOUT's frequency from the first of RATE_CYCLES + 1 rising zero crossings and their span.
 
     The span is taken in the deck, since the two times are printed to six digits only.
     """
-    if not (figures["edge_first"] > 0 and figures["edge_span"] > 0):
-        raise MeasurementError(f"XOUT has no {RATE_CYCLES} whole cycles before release")
-    return RATE_CYCLES / figures["edge_span"]
+    if not (figures[f"{name}_first"] > 0 and figures[f"{name}_span"] > 0):
+        raise MeasurementError(f"XOUT has no {RATE_CYCLES} whole cycles for its frequency ({name})")
+    return RATE_CYCLES / figures[f"{name}_span"]
 
 
 # transistors and loop
@@ -766,7 +775,8 @@ def run_range(env, key):
     rstn, delay = start_delay(env, folder, key)
     point, release, rate, note = run_model(env, folder, key, parameters)
     tau = 2 * crystal["l1"] / crystal["r1"]
-    results = {f"rstn_delay_{key}_us": 1e6 * rstn, f"start_delay_{key}_us": 1e6 * delay}
+    results = {f"rstn_delay_{key}_us": 1e6 * rstn, f"start_delay_{key}_us": 1e6 * delay,
+               f"end_freq_{key}_mhz": crossing_rate(point, "end") / 1e6}
     if rate is not None:
         results[f"release_freq_{key}_mhz"] = rate / 1e6
     if note:

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from model import EN_STEP, bessel_ratio, crossing, delay_from_record, release_frequency, tanh_fit  # noqa: E402
+from model import EN_STEP, bessel_ratio, crossing, crossing_rate, delay_from_record, tanh_fit  # noqa: E402
 from xomeasure import MeasurementError  # noqa: E402
 
 
@@ -61,18 +61,20 @@ def test_bessel_log_slope_numerically():
     assert slope[0] == pytest.approx(expected, rel=1e-5)
 
 
-def test_release_frequency_of_known_edges():
-    assert release_frequency({"edge_first": 1.2e-2, "edge_span": 100 / 9.95e6}) == pytest.approx(9.95e6)
+def test_crossing_rate_of_known_edges():
+    assert crossing_rate({"edge_first": 1.2e-2, "edge_span": 100 / 9.95e6}, "edge") == pytest.approx(9.95e6)
     # on the fundamental the same count of edges takes three times as long
-    assert release_frequency({"edge_first": 1.2e-2, "edge_span": 300 / 9.95e6}) == pytest.approx(3.3167e6, rel=1e-4)
+    assert crossing_rate({"end_first": 1.2e-2, "end_span": 300 / 9.95e6}, "end") == pytest.approx(3.3167e6, rel=1e-4)
 
 
-def test_release_frequency_refuses_missing_or_swapped_edges():
+def test_crossing_rate_refuses_missing_or_swapped_edges():
     # the deck leaves -1 in a measure that fails, so a missing last edge gives a negative span
     with pytest.raises(MeasurementError):
-        release_frequency({"edge_first": -1, "edge_span": 0})
+        crossing_rate({"edge_first": -1, "edge_span": 0}, "edge")
     with pytest.raises(MeasurementError):
-        release_frequency({"edge_first": 1.2e-2, "edge_span": -1.2e-2 - 1})
+        crossing_rate({"edge_first": 1.2e-2, "edge_span": -1.2e-2 - 1}, "edge")
+    with pytest.raises(KeyError):
+        crossing_rate({"edge_first": 1.2e-2, "edge_span": 1e-5}, "end")
 
 
 def delay_record(reset_at, gate_tau):
