@@ -23,10 +23,10 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # qualifier latency after AMPOK: two synchroniser edges, 1024 counted edges, then a falling edge
 RELEASE_CYCLES = 2 + 1024 + 0.5
 
-# steps a cycle in the overtone model's runs, which are several million steps long
+# steps a cycle in the overtone model's runs, which are 4 to 7 million steps long
 # The trapezoidal rule keeps a lossless cycle's amplitude at any step. At N steps a cycle it slows
 # every envelope's growth or decay by 1 + (pi / N)^2 and reads the frequency low by (pi / N)^2 / 3,
-# here 2.5% and 0.82%.
+# here 2.5% and 0.82%. At tt in the high range AMPOK comes 1.8% later than with T/40.
 OVERTONE_STEPS = 20
 
 # model run: steps a cycle, and lengths in motional time constants

@@ -16,11 +16,14 @@ import steady  # noqa: E402
 # drive steps settle for as long as the fundamental crystals' in the same range
 SETTLE_CYCLES = {"ovt_hi": steady.SETTLE_CYCLES["hi"], "ovt_lo": steady.SETTLE_CYCLES["lo"]}
 
-# XOUT swing that the first window of drive steps is centred on, from the crossings at tt
+# XOUT swing that the first window of drive steps is centred on
 # The trap cancels most of XOUT's capacitance at the overtone, so the motional current of a given
-# swing moves with the trap's inductor, and the window's centre is taken from an AC run. At tt the
-# high range's crossing lies at 0.79 Vpp, 6% more than the AC run gives for its drive.
-CENTRE_SWING = {"ovt_hi": 0.76, "ovt_lo": 0.86}
+# swing moves with the trap's inductor and the MIM corner, and the window's centre is taken from an
+# AC run with the core at its current floor. Scaled by that run's transfer, the drive steps'
+# crossings lie at 0.64 to 0.81 Vpp (high range) and 0.75 to 0.89 Vpp (low range) over the three
+# corners, wider than one window, so the high range takes a second window at ss_cold and the low
+# range at ff_hot.
+CENTRE_SWING = {"ovt_hi": 0.76, "ovt_lo": 0.79}
 
 
 def centre_deck(env, key):
