@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from steady import retry_window  # noqa: E402
+from steady import crystal_for, retry_window  # noqa: E402
 from xomeasure import MeasurementError  # noqa: E402
 
 
@@ -33,3 +33,10 @@ def test_retry_narrows_when_one_drive_gave_both_sides():
     # 0.424 mA read 84 ohm in one run and 60 ohm in the next
     amps = retry_window([(0.398e-3, 179), (0.424e-3, 84), (0.424e-3, 60), (0.454e-3, 20)], 80)
     assert amps == pytest.approx([0.97 * 0.424e-3, 0.424e-3, 1.03 * 0.424e-3])
+
+
+def test_crystal_for_each_range_key():
+    assert crystal_for("hi")["r1"] == 40.0 and not crystal_for("hi").get("overtone")
+    assert crystal_for("ovt_lo")["overtone"] and crystal_for("ovt_lo")["r1"] == 240.0
+    with pytest.raises(MeasurementError):
+        crystal_for("ovt_mid")
