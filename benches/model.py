@@ -775,8 +775,11 @@ def run_range(env, key):
     rstn, delay = start_delay(env, folder, key)
     point, release, rate, note = run_model(env, folder, key, parameters)
     tau = 2 * crystal["l1"] / crystal["r1"]
-    results = {f"rstn_delay_{key}_us": 1e6 * rstn, f"start_delay_{key}_us": 1e6 * delay,
-               f"end_freq_{key}_mhz": crossing_rate(point, "end") / 1e6}
+    results = {f"rstn_delay_{key}_us": 1e6 * rstn, f"start_delay_{key}_us": 1e6 * delay}
+    try:
+        results[f"end_freq_{key}_mhz"] = crossing_rate(point, "end") / 1e6
+    except MeasurementError as error:
+        notes.append(f"range {key}: {error}")
     if rate is not None:
         results[f"release_freq_{key}_mhz"] = rate / 1e6
     if note:
@@ -816,6 +819,7 @@ def run_range(env, key):
 def main():
     env = signoff_environment()
     keys = sys.argv[1:] or list(CRYSTALS)
+    # unknown range keys fail before any run
     for key in keys:
         crystal_for(key)
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
