@@ -18,9 +18,9 @@ CRYSTALS = {
 # deck parts serve both. The fundamental and the fifth overtone stay in the static part.
 OVERTONE_CRYSTALS = {
     "ovt_hi": {"range": 1, "overtone": 1, "fs": 10e6, "r1": 120.0, "l1": 126.7e-3, "c1": 2e-15,
-               "c0": 4e-12, "trap_l": 12e-6, "trap_q": 40, "cblock": 1e-9},
+               "c0": 4e-12, "trap": "trap_hi"},
     "ovt_lo": {"range": 0, "overtone": 1, "fs": 5e6, "r1": 240.0, "l1": 760e-3, "c1": 1.333e-15,
-               "c0": 3.5e-12, "trap_l": 24e-6, "trap_q": 40, "cblock": 1e-9},
+               "c0": 3.5e-12, "trap": "trap_lo"},
 }
 
 
@@ -108,12 +108,12 @@ CM5 M52 XOUT {9 * crystal['c1'] / 25}
 """
 
 
-def trap(crystal, scale=1.0, q=None):
-    """The board trap from XOUT to VSS, its inductor scaled by scale, its loss from Q at the overtone."""
+def trap(crystal, scale=1.0, q=40):
+    """The range's board trap from XOUT to VSS, its inductor scaled by scale, with Q q at the overtone."""
     return f"""
 * board trap
 .include {ROOT}/benches/include/overtone.inc
-XTRAP XOUT 0 trap l={scale * crystal['trap_l']:.6g} q={q or crystal['trap_q']} f={crystal['fs']:.6g} cblock={crystal['cblock']:.6g}
+XTRAP XOUT 0 {crystal['trap']} scale={scale:.6g} q={q}
 """
 
 
