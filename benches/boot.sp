@@ -44,7 +44,7 @@ save v(xout) v(xin) v(clk) v(ampok)
 * qualifier's bridges. xtrtol keeps the default of 7, as in the decks without the qualifier, with
 * steps of at most T/50, which this run needs for the swing but not for a frequency.
 set xtrtol=7
-* The run stops once CLK has run for 500 cycles and XOUT's swing over its last 5 us is within 0.8%
+* The run stops once CLK has run for 500 cycles and XOUT's swing over its last 5 us is within 0.6%
 * of that 45 us earlier. The post script then judges the drift over those 500 cycles against 1%.
 stop when time > 330u
 tran 2n 450u 0 2n
@@ -58,7 +58,7 @@ while held = 0
   meas tran late pp v(xout) from=$&t3 to=$&tnow
   meas tran clk_early max v(clk) from=$&t1 to=$&t2
   let drift = abs(late / early - 1)
-  if (drift < 0.008) and (clk_early > 0.8)
+  if (drift < 0.006) and (clk_early > 0.8)
     let held = 1
   else
     if tnow > 440u
