@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 out=build/crossings
 doc=doc/crossings.md
-benches="rneg peak_transfer ota_headroom dcloop wake duty qual_power"
+benches="rneg trap peak_transfer ota_headroom dcloop wake duty qual_power"
 
 # case, configuration, options
 cases="ss_85c_1v62 signoff/godpierce_xo.toml --corner ss_cold --at temp=85
@@ -26,6 +26,7 @@ declare -A titles=(
 
 declare -A blocks=(
   [rneg]="xo_core, xo_capbank"
+  [trap]="xo_core and xo_capbank with the board trap, overtone mode"
   [peak_transfer]="xo_peak"
   [ota_headroom]="xo_ota"
   [dcloop]="xo_servo"
