@@ -3,7 +3,8 @@
 godpierce_xo is a Pierce crystal-oscillator hard macro for SKY130 at 1.8 V (1.62 to 1.98 V,
 -40 to 85 C). It is the reference clock of a duty-cycled radio's synthesizer, so its first figure
 is start-up: from EN to a qualified clock within ten motional time constants. A range pin selects a
-10 MHz or a 5 MHz AT-cut fundamental crystal.
+10 MHz or a 5 MHz AT-cut crystal, and an overtone pin runs a third-overtone crystal at the same
+frequency with an LC trap on the board.
 
 A single NMOS in 15 units amplifies, with PMOS current sources as its load. XIN is coupled into the
 NMOS gates through a MIM capacitor, and a PI servo biases the gates so that XOUT's mean sits at
@@ -14,20 +15,31 @@ self-biased squarer takes XIN, and a small SystemVerilog qualifier releases CLK 
 at full swing.
 
 ```
-  XIN ---+---------------------------------------------+--- XOUT
-         |                                              |
-   xo_capbank      xo_core: Cg into 15 NMOS units,      |     xo_capbank
-         |         PMOS sources set by VCTL             |
-         |              ^ VGB             ^ VCTL        |
-         |         xo_servo (PI) <--- XOUT's mean       |
+  XIN ---+---------------------------------------------+--- XOUT ---+
+         |                                              |            |
+   xo_capbank      xo_core: Cg into 15 NMOS units,      |     xo_capbank       board trap
+   (XIN plates     PMOS sources set by VCTL             |     (overtone        (overtone mode:
+    opened in           ^ VGB             ^ VCTL        |      plates)          L and DC block)
+    overtone, hi)  xo_servo (PI, overtone lead) <--- XOUT's mean, XOUT precharge
          |                          xo_ota <-- xo_peak (AC-coupled XOUT)
          |                              | AMPOK
          v                              v
    xo_squarer --- CKRAW ---> xo_qualifier (VDDQ) --- RELEASE, RDYQ
-         |                                              
+         |
          +--> CLK (50 fF), READY
-   xo_bias: IREF switch and mirror, EN and RANGE buffers, VDDQ header, RSTN
+   xo_bias: IREF switch and mirror, EN, RANGE and OVERTONE buffers, VDDQ header, RSTN
 ```
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
+| XIN, XOUT | analog | crystal; in the overtone mode the trap goes from XOUT to VSS |
+| IREF | current in | 10 uA from the supply through a source with real compliance |
+| EN | in | high runs the oscillator, low is power-down |
+| RANGE | in | 1 selects 10 MHz, 0 selects 5 MHz; changed only while EN is low |
+| OVERTONE | in | 1 runs a third-overtone crystal with its trap, 0 a fundamental crystal; changed only while EN is low |
+| CLK | out | qualified clock into 50 fF, low until released |
+| READY | out | high once CLK is released |
 
 ## Results
 

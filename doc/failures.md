@@ -256,3 +256,96 @@ one folder, one ngspice started while the other thread was rewriting it, ran wit
 settings and wrote a data file with no header (push at ff_hot, while it ran its supplies side by
 side). The file is now replaced whole, and only when it differs, and the command benches run
 their decks one after the other.
+
+## First trap values missed the overtone rows
+
+The first overtone capacitors and traps (28 pF on XOUT with 8.2 uH in the high range and 27 uH in
+the low range) read 347.6 ohm against 480 at the overtone (high range) and -26.2 ohm (low range,
+the overtone collapsed) at ff_hot with the inductor at -10% (trap bench, core and detector
+extracted). The kit's low MIM corner and the short inductor together took XOUT's leftover
+capacitance at the overtone past the edge where the negative resistance collapses. A scan of
+inductor against XOUT capacitance (8.2 uH with 28 pF, 10 uH with 22 pF, 11 uH with 20.75 pF,
+12 uH with 19.5 pF) then held the low range but left the high range 2 to 3% short: 469 ohm at
+ss_cold against 480, and -171 ohm at ff_hot against -166.7. The ratio of the overtone's worst
+figure to the fifth's stayed near 2.74, while the rows need 2.88. This was the first attempt on
+the high range's trap rows.
+
+## A loss flat in frequency for the fifth overtone
+
+The second attempt used the fact that the overtone's negative resistance is about 2.8 times the
+fifth's. In the high range's overtone mode XIN keeps one of its two 7 pF plates, which raises the
+core's negative resistance, and that plate returns to VSS through a resistor, which adds a real
+part across the pins that is nearly the same at both overtones. With a poly resistor of about
+375 ohm both rows held by only 2.7% (506.8 ohm at ss_cold, -162.3 ohm at ff_hot), because poly is
+highest at ss_cold and lowest at ff_hot, the wrong way for both rows. An NMOS in triode moves the
+other way (318 ohm at ss_cold, 436 ohm at ff_hot) and gives 537.1 and -144.3 ohm (trap bench).
+
+## Bench loop variables named like kit options
+
+The trap bench's first control loop used the variables scale and q. The kit sets the option
+scale, so scale echoed as 1E-06, and with q the Q 30 cases read like the untrapped circuit. The
+loop variables are now tolerance and quality. ngspice's .if in a deck that loads the kit also
+stopped with undefined kit parameters, so both traps sit in the deck, each fitted through 1 mohm
+or left off through 1 Tohm by alterparam.
+
+## Servo with the trap: lead, tail and precharge
+
+A first lead path for the overtone mode, a resistively loaded pair coupled into VGB through a
+capacitor, gave only about twice the lead, because VGB is a high-impedance node and a low-impedance
+source behind a capacitor pushes little current into it. The lead is now 100 kohm and 4 pF
+straight from XOUT. With a quarter of the tail the low range woke in 88 us at tt: the servo's low
+frequency gain with the trap is only about 0.2 V/V, and VGB's precharge to one core unit at 6 uA
+sat 24 uA off balance in the low range. Half the tail and a replica at 5.3 uA in the overtone
+mode fixed both (wake, 28 to 37 us). The XOUT precharge's header first used L = 0.15 um and
+leaked 1.7 uA at ff_hot in power-down (pdown read 1745 nA); it is now L = 0.35 um. The lead
+capacitor first put 0.6 of XOUT's carrier on VGB, which a switched 0.7 pF on VGB cuts to 0.15 to
+0.23.
+
+## Low range's DC block
+
+The trap values first gave the low range a 1.5 nF DC block, so the trap keeps three quarters of
+its inductance at the fundamental. The overtone servo was compensated for 1 nF, and its crossover
+falls about in proportion to the block. With 1 nF the low range's rows still hold at the three
+corners (trap bench: 973 ohm at ss_cold against 960, -324.6 ohm at ff_hot against -333.3), so both
+ranges use 1 nF.
+
+## Overtone model runs and drive windows
+
+The overtone model's first run length of 6 tau3 missed the high range's release at 6.6 tau3 at tt
+and forced a rerun of 12 tau3; the first length is now 10.5 tau3. Its release frequency was first
+taken from two crossing times echoed to six digits, which printed exactly 10 MHz; the deck now
+computes the span itself. The first overtone drive window, centred on 0.86 Vpp, missed the
+crossing with R3 at 0.79 Vpp, because the trap cancels most of XOUT's capacitance and the MIM
+corner moves the pins' transfer by a factor of two; an AC run now centres the first window. The
+start delay first waited for the core's gate alone, which is precharged and settles at RSTN's
+rise, and missed up to 38 us of XOUT's settling; it now waits for both.
+
+## Qualifier current counted through to release
+
+The first run for the qualifier's VDDQ current counted the kit-cell qualifier through 1024 cycles
+of a 200 MHz CKRAW to reach its released state. It took 548 s at ss_cold, because the kit cells
+need sub-ns steps at every clock edge. steady now runs the count itself for 22 cycles at each
+range's frequency, which takes about a minute. The count is the qualifier's busiest state, so its
+current (2.0 uA at 10 MHz at ss_cold) bounds the current after release, which the long run read
+as 0.46 uA.
+
+## Decks with the qualifier's bridges ran at trtol 1
+
+ngspice lowers trtol from 7 to 1 for the whole circuit whenever it holds an XSPICE device, and
+the d_cosim qualifier with its bridges is one. boot, enpulse and wake therefore ran with about
+three times the time points of the decks without it, and boot took 18 CPU-minutes at tt. `set
+xtrtol=7` keeps the default. boot now takes steps of at most T/50 and stops once its envelope has
+held over 500 cycles after release. The growing envelope read within 1% of the trtol 1 run at
+the same times, and at 390 us the swing reads 0.8855 Vpp against 0.8869 Vpp at trtol 1 (boot at
+tt, core and detector extracted).
+enpulse at ss_cold took 115 s instead of 342 s, and its cycle counts moved from 1118 to 1126.
+
+## Overtone mode's AMPOK at ss_cold
+
+In the overtone mode the core's negative resistance at full gain is only 4.5 to 5 times R3,
+since the fifth overtone's row caps it. At ss_cold the core's own Bessel compression then holds
+the swing below the detector's setpoint at nearly full current, VCTL stays above AMPOK's trip
+level of VDD - 0.38 V, and the qualifier never counts. The model prints no release within 12 tau3
+(trap_startup_hi) with the first trap values (VCTL near 1.37 V, steady_ovt_hi at 0.68 Vpp), and
+again with the present trap and XIN's lossy plate (VCTL 1.539 V at the end of the model's run,
+model_overtone at ss_cold). These are the first two attempts on the row.
