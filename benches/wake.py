@@ -41,6 +41,8 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEA
 {cosim_qualifier(env, key)}
 
 .control
+* ngspice lowers trtol to 1 with the qualifier's XSPICE bridges in the circuit; xtrtol keeps 7.
+set xtrtol=7
 tran 20n {stop:.6g} 0 50n
 wrdata wake_{key}.dat {NETS}
 .endc

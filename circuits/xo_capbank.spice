@@ -55,4 +55,22 @@ XSWT6 BT6 OVTH MT6 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.96 p
 XSWR4 MT4 RNGL VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.96 pd=46.32 ps=53.58
 XSWR5 MT5 RNGL VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.96 pd=46.32 ps=53.58
 XSWR6 MT6 RNGL VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.96 pd=46.32 ps=53.58
+
+* wire load estimates until drawn, 0.15 fF/um of met1 and met2 over the planned route
+* Plain capacitors, since they stand for wiring and not for a drawn device.
+CWBI BI VSS 4.5f
+CWBO BO VSS 4.5f
+CWBL BL VSS 4.5f
+CWBK BK VSS 4.5f
+CWBT1 BT1 VSS 4.5f
+CWBT2 BT2 VSS 4.5f
+CWBT3 BT3 VSS 4.5f
+CWBT4 BT4 VSS 4.5f
+CWBT5 BT5 VSS 4.5f
+CWBT6 BT6 VSS 4.5f
+CWMT4 MT4 VSS 1.5f
+CWMT5 MT5 VSS 1.5f
+CWMT6 MT6 VSS 1.5f
+CWXIN XIN VSS 30f
+CWXOUT XOUT VSS 30f
 .ends

@@ -124,4 +124,33 @@ XOL OB PX VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.5
 * power-down: VGB and the tail mirror off
 XPDG VGB ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDT PT ENH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates until drawn, 0.15 fF/um of met1 and met2 over the planned route
+* Plain capacitors, since they stand for wiring and not for a drawn device.
+CWRH RH VSS 1.5f
+CWVR VR VSS 9f
+CWF F VSS 4.5f
+CWPT PT VSS 3f
+CWTAIL TAIL VSS 3f
+CWD1 D1 VSS 3f
+CWZ Z VSS 4.5f
+CWPP1 PP1 VSS 0.75f
+CWRR RR VSS 2.25f
+CWRPD RPD VSS 4.5f
+CWVREP VREP VSS 9f
+CWXH XH VSS 3f
+CWXM XM VSS 6f
+CWBV BV VSS 3f
+CWLD0 LD0 VSS 3f
+CWLD1 LD1 VSS 3f
+CWOB OB VSS 1.5f
+CWOH OH VSS 1.5f
+CWPX PX VSS 3f
+CWPXB PXB VSS 4.5f
+CWPXN PXN VSS 1.5f
+CWRKS RKS VSS 1.5f
+CWTHS THS VSS 1.5f
+CWVGB VGB VSS 30f
+CWPRE PRE VSS 45f
+CWPREB PREB VSS 45f
 .ends

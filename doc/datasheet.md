@@ -177,6 +177,82 @@ The planted layout fault `tests/faults/follower_body_substrate.patch` draws the 
 p-well short, so the follower's p-well sits on the substrate. LVS then finds VPK shorted to VSS,
 and `signoff/xo_peak.toml` fails on it while the clean layout passes.
 
+## Third-overtone mode
+
+With OVERTONE high the macro runs a third-overtone crystal at the same output frequency, 10 MHz in
+the high range and 5 MHz in the low range, with an LC trap on the board from XOUT to VSS. The
+fundamental of such a crystal is nine times more active than its overtone (R1 = R3/9), so without
+the trap it would start on the fundamental. The trap is an inductor in series with a DC block. Below
+its resonance with XOUT's capacitance XOUT looks inductive, and a Pierce with an inductive drain
+load has a positive real part, so the fundamental cannot start. Above it the trap cancels most of
+XOUT's capacitance at the overtone and less of it at the fifth overtone.
+
+### Board parts
+
+| Range | Inductor | Tolerance | Q at the overtone | DC block |
+|---|---|---|---|---|
+| high, 10 MHz | 12 uH | plus or minus 10% | 30 or more | 1 nF |
+| low, 5 MHz | 24 uH | plus or minus 10% | 30 or more | 1 nF |
+
+The values follow from four relations, with C1 and C2 the capacitances from XIN and XOUT to VSS
+(bank, devices, package and board), C0' the capacitance across the pins, L the inductor and Cb the
+DC block.
+
+1. The trap resonates with XOUT at f_t = 1 / (2 pi sqrt(L C_X)), with C_X = C2 + C0' C1 / (C0' + C1)
+   and Cb much larger than C_X. It sits at about 0.75 fs in the high range and 0.83 fs in the low
+   range. The trapring bench reads the ring of the trap and the pins at «RING» after a kick
+   (trapring at tt).
+2. At the overtone the trap leaves C2eff = C2 - 1 / (w^2 L - 1 / Cb) on XOUT, and the core's
+   negative resistance is about gm C1 C2eff / (w^2 (C1 C2eff + C0' (C1 + C2eff))^2). C2eff is
+   small at the overtone and larger at the fifth, which favours the overtone.
+3. Below f_t, C2eff is negative, XOUT looks inductive and the real part at the fundamental is
+   positive.
+4. The inductor and the DC block are in series resonance at 1 / (2 pi sqrt(L Cb)), 1.45 MHz in the
+   high range and 1.03 MHz in the low range, below fs/3 (3.33 and 1.67 MHz). At the fundamental the
+   trap keeps L - 1 / (w^2 Cb) of its inductance, 81% in the high range and 62% in the low range.
+   A smaller block would move that resonance up toward the fundamental, and a larger one loads the
+   XOUT servo, which sees the block as a plain capacitor on XOUT.
+
+The overtone's negative resistance collapses where f_t nears the overtone. The kit's MIM corner
+(about plus or minus 11%) and the inductor's tolerance move C2eff together, so the traps are
+centred well below that edge, and each row below takes the worst of the inductor at -10%, nominal
+and +10% and Q 40 and 30.
+
+![Real part across the pins with the trap, overtone mode, full gain](trap_real_part.png)
+
+### On-chip settings
+
+OVERTONE is buffered in xo_bias into OVTH and OVTL. In the overtone mode:
+
+| Block | Change | Reason |
+|---|---|---|
+| xo_capbank | 18 pF (high range) or 39 pF (low range) more on XOUT | sets C2eff at the overtone and the fifth with the trap |
+| xo_capbank | high range: XIN's second 7 pF plate opened, the first returned through an NMOS of about 380 ohm | less XIN capacitance raises the overtone's negative resistance, and the plate's resistor adds a real part nearly flat in frequency, which costs the fifth (2.8 times weaker) more than the overtone |
+| xo_servo | a lead of 100 kohm and 4 pF from XOUT into VGB, half of the amplifier's tail, 0.7 pF on VGB | the DC block is a large capacitor on XOUT at the servo's frequencies |
+| xo_servo | while PRE is high, a 0.47 VDD divider of about 560 ohm on XOUT, and the precharge replica at 5.3 uA | charges XOUT and the DC block within the precharge |
+
+The core and the detector are unchanged, and no inductor is on the chip.
+
+### Rows
+
+Figures are from the `signoff run` in `.ci/run` (xo_core and xo_peak extracted, the other blocks
+from their schematics, the model for start-up). The results table below gives every corner.
+
+«OVERTONE TABLE»
+
+### Without the trap
+
+Without the trap an overtone crystal starts on its fundamental. The trap bench prints the real
+part across the pins in the overtone mode with no trap fitted: «UNTRAPPED». The fundamental's
+negative resistance is then about «RATIO» times the overtone's, so the loop settles on the
+fundamental, the qualifier counts its edges, and CLK is released at a third of the frequency with
+READY high. Nothing in the macro checks the frequency, so the integrator must check CLK against the
+radio's reference once after assembly.
+
+### Transistor start
+
+«BOOT OVERTONE»
+
 ## Results
 
 The rows come from the `signoff run` of signoff/godpierce_xo.toml, signoff/xo_core.toml and
