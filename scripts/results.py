@@ -15,7 +15,7 @@ END = "<!-- end results -->"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # the view of each bench's figures
-VIEWS = {"model": "model", "qual": "logic", "flow": "logic"}
+VIEWS = {"model": "model", "model_overtone": "model", "qual": "logic", "flow": "logic"}
 
 
 def spec_rows(config):
