@@ -247,7 +247,7 @@ RX XS XOUT 1k
 VPRE PRE 0 0
 VPREB PREB 0 {vdd}
 XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
-XOTA VDD 0 VPK VREF NB ENH ENL RSTN VCTL AMPOK xo_ota
+XOTA VDD 0 VPK VREF NB ENH ENL RSTN OVTH VCTL AMPOK xo_ota
 * core current-control gate and the qualifier's AMPOK input
 CCTL VCTL 0 100f
 CAMP AMPOK 0 10f
@@ -291,7 +291,7 @@ VIR IRS 0 DC {vref:.5f}
 RIR IRS IREFI 10k
 VD IPS IRS DC 0 AC 1
 RIP IPS IPK 10k
-XOTA VDD 0 IPK IREFI NB ENH ENL RSTN VCTL AMPOK xo_ota
+XOTA VDD 0 IPK IREFI NB ENH ENL RSTN OVTH VCTL AMPOK xo_ota
 CCTL VCTL 0 100f
 CAMP AMPOK 0 10f
 
@@ -313,12 +313,13 @@ def analyse_ota(folder, key, vdd):
     if above.all() or not above.any():
         raise MeasurementError(f"range {key}: AMPOK does not switch across the OTA's transfer")
     k = int(np.argmax(above != above[0]))
-    trip = float(np.interp(vdd / 2, *(
-        (ampok[k - 1:k + 1], vctl[k - 1:k + 1]) if ampok[k] > ampok[k - 1]
-        else (ampok[k - 1:k + 1][::-1], vctl[k - 1:k + 1][::-1]))))
+    pair = slice(k - 1, k + 1) if ampok[k] > ampok[k - 1] else slice(k, k - 2 if k > 1 else None, -1)
+    trip = float(np.interp(vdd / 2, ampok[pair], vctl[pair]))
+    trip_difference = float(np.interp(vdd / 2, ampok[pair], difference[pair]))
     return {"low": fit["low"], "high": fit["high"], "offset": fit["mid"],
             "width": fit["width"] if not rising else -fit["width"],
-            "fit_error": fit["error"], "ampok_vctl": trip, "table": (difference, vctl)}
+            "fit_error": fit["error"], "ampok_vctl": trip, "ampok_difference": trip_difference,
+            "table": (difference, vctl)}
 
 
 def ota_pole_deck(env, key, vref, difference):
@@ -328,7 +329,7 @@ VIR IRS 0 DC {vref:.5f}
 RIR IRS IREFI 10k
 VD IPS IRS DC {difference:.6f} AC 1
 RIP IPS IPK 10k
-XOTA VDD 0 IPK IREFI NB ENH ENL RSTN VCTL AMPOK xo_ota
+XOTA VDD 0 IPK IREFI NB ENH ENL RSTN OVTH VCTL AMPOK xo_ota
 CCTL VCTL 0 100f
 CAMP AMPOK 0 10f
 
@@ -383,6 +384,22 @@ def model_deck(env, key, parameters, taus):
     loop_tau = detector["tau"] + parameters["ota_tau"]
     temp_c = corner_temperature()
     osdi = "\n".join(f"pre_osdi {ROOT}/build/model/{name}.osdi" for name in ("xo_core_model", "xo_loop_model"))
+    if crystal.get("overtone"):
+        # The overtone mode's AMPOK comes from the amplitude comparator, whose trip lies where VCTL
+        # is still within a few tens of mV of its rail. So AMPOK is read from the detector's
+        # difference through the loop's pole against the OTA run's trip, not from VCTL.
+        ampok_source = f"""
+* detector difference through the loop's pole, for AMPOK
+BDIF DIFS 0 V = {detector['slope']:.6g} * (v(env) - {detector['setpoint']:.6g})
+RDIF DIFS DIF 1
+CDIF DIF 0 {loop_tau:.6g}
+"""
+        ampok_measure = f"meas tran t_ampok when v(dif)={ota['ampok_difference']:.5f} rise=1"
+        ampok_save = " v(dif)"
+    else:
+        ampok_source = ""
+        ampok_measure = f"meas tran t_ampok when v(vctl)={ota['ampok_vctl']:.5f} fall=1"
+        ampok_save = ""
     return f"""* godpierce_xo start-up model, range {key}, parameters from the block runs at {env['SIGNOFF_CORNER']}
 .option num_threads=1 method=trap
 
@@ -411,10 +428,10 @@ NLOOP XOUT VCTL loop
 
 * envelopes for the record
 BENV ENV 0 V = sqrt(v(xout)^2 + (ddt(v(xout)) / {2 * math.pi * fs:.9g})^2)
-
+{ampok_source}
 .control
 {osdi}
-save v(xin) v(xout) v(vctl) v(env) i(VSEED)
+save v(xin) v(xout) v(vctl) v(env) i(VSEED){ampok_save}
 tran {stop / 2000:.6g} {stop:.6g} 0 {period / MODEL_STEPS[key]:.6g}
 * a crossing that never comes leaves -1
 let t_ampok = -1
@@ -423,7 +440,7 @@ let edge_first = -1
 let edge_last = -1
 let end_first = -1
 let end_last = -1
-meas tran t_ampok when v(vctl)={ota['ampok_vctl']:.5f} fall=1
+{ampok_measure}
 meas tran t_squarer when v(xin)={parameters['squarer_amplitude']:.5f} rise=1
 meas tran xout_pp pp v(xout) from={stop - SWING_CYCLES * period:.9g} to={stop:.9g}
 meas tran xin_pp pp v(xin) from={stop - SWING_CYCLES * period:.9g} to={stop:.9g}
@@ -553,7 +570,7 @@ XCORE VDD 0 XIN XOUT NB VCTLC VGB RNGH ENH ENL PRE xo_core
 XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN OVTH OVTL VGB PRE PREB xo_servo
 XBANK 0 XIN XOUT RNGL OVTH OVTL xo_capbank
 XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
-XOTA VDD 0 VPK VREF NB ENH ENL RSTN VCTLO AMPOK xo_ota
+XOTA VDD 0 VPK VREF NB ENH ENL RSTN OVTH VCTLO AMPOK xo_ota
 XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
 VREL RELEASE 0 0
 VRDY RDYQ 0 0
@@ -767,7 +784,8 @@ def run_range(env, key):
                  f"(fit within {100 * core['control_fit_error']:.1f}%), detector slope {detector['slope']:.3f} "
                  f"setpoint {2 * detector['setpoint']:.3f} Vpp, OTA {ota['low']:.3f} to {ota['high']:.3f} V "
                  f"offset {ota['offset'] * 1e3:.1f} mV width {ota['width'] * 1e3:.1f} mV "
-                 f"(fit within {100 * ota['fit_error']:.1f}%), AMPOK at VCTL {ota['ampok_vctl']:.3f} V, "
+                 f"(fit within {100 * ota['fit_error']:.1f}%), AMPOK at VCTL {ota['ampok_vctl']:.3f} V "
+                 f"and VPK - VREF {ota['ampok_difference'] * 1e3:.1f} mV, "
                  f"loop tau {(detector['tau'] + parameters['ota_tau']) * 1e6:.2f} us, "
                  f"squarer from {parameters['squarer_amplitude'] * 1e3:.1f} mV")
 

@@ -32,7 +32,7 @@ XCORE VDDC 0 XIN XOUT NB VCTL VGB RNGH ENH ENL PRE xo_core
 XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN OVTH OVTL VGB PRE PREB xo_servo
 XBANK 0 XIN XOUT RNGL OVTH OVTL xo_capbank
 XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
-XOTA VDD 0 VPK VREF NB ENH ENL RSTN VCTLO AMPOK xo_ota
+XOTA VDD 0 VPK VREF NB ENH ENL RSTN OVTH VCTLO AMPOK xo_ota
 XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
 RREL RELEASE 0 1k
 RRDY RDYQ 0 100k

@@ -25,7 +25,7 @@ VIP IPS 0 DC 0.8 AC 0
 RIP IPS IPK 10k
 VIR IRS 0 DC 0.8
 RIR IRS IREF 10k
-XDUT VDD 0 IPK IREF NB ENH ENL ENH VCTL AMPOK xo_ota
+XDUT VDD 0 IPK IREF NB ENH ENL ENH 0 VCTL AMPOK xo_ota
 
 * core current-control gate and the AMPOK gate
 CCTL VCTL 0 100f

@@ -19,7 +19,7 @@ RX XS XOUT 1k
 
 * detector and OTA as in godpierce_xo_analog, start-up switches off
 XPEAK VDD 0 XOUT NB ENH ENL ENL ENH VPK VREF xo_peak
-XOTA VDD 0 VPK VREF NB ENH ENL ENH VCTL AMPOK xo_ota
+XOTA VDD 0 VPK VREF NB ENH ENL ENH 0 VCTL AMPOK xo_ota
 
 * core current-control gate and the AMPOK gate
 CCTL VCTL 0 100f

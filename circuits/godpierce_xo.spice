@@ -7,7 +7,7 @@ XCORE VDD VSS XIN XOUT NB VCTL VGB RNGH ENH ENL PRE xo_core
 XSERVO VDD VSS XOUT XIN NB ENH ENL RSTN OVTH OVTL VGB PRE PREB xo_servo
 XBANK VSS XIN XOUT RNGL OVTH OVTL xo_capbank
 XPEAK VDD VSS XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
-XOTA VDD VSS VPK VREF NB ENH ENL RSTN VCTL AMPOK xo_ota
+XOTA VDD VSS VPK VREF NB ENH ENL RSTN OVTH VCTL AMPOK xo_ota
 XSQ VDD VSS XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
 .ends
 

@@ -1,5 +1,5 @@
 * five-transistor OTA with resistive load and output pole, and the AMPOK flag
-.subckt xo_ota VDD VSS VPK VREF NB ENH ENL RSTN VCTL AMPOK
+.subckt xo_ota VDD VSS VPK VREF NB ENH ENL RSTN OVTH VCTL AMPOK
 
 * tail, one NB unit (2 uA)
 XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,11 +58,39 @@ XBC2 BC1 NB BC2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XBC3 BC2 NB BC3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBC4 BC3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* amplitude comparator, overtone mode only
+* In the overtone mode the core's full-gain swing at ss_cold lies below the detector's setpoint,
+* so VCTL stays on its rail. A1 falls once VPK is within about 200 mV of VREF, about 0.4 Vpp at
+* XOUT at ss_cold, and AMPOK rises with it. The offset is the 0.5 uA sink times half of the
+* 670 kohm between the sources, plus the body effect on the VREF side's higher source.
+* W/L = 4, weak inversion at 0.25 uA a side; lvt for the headroom above the sink at VPK's level
+XMA1 A1 VPK AS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 AD VREF AR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror as the AMPOK comparator's
+XPA1 AD AD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA2 A1 AD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* offset resistor, 670 kohm in four pieces as the threshold string
+XRA1 AR RA1 VSS sky130_fd_pr__res_high_po w=0.35 l=185
+XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=0.35 l=185
+XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=0.35 l=185
+XRA4 RA3 AS VSS sky130_fd_pr__res_high_po w=0.35 l=185
+* sink on the VPK side, 0.5 uA as four NB units, switched off in the fundamental mode
+XSA1 AS OVTH AW VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBA1 AW NB BA1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA2 BA1 NB BA2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA3 BA2 NB BA3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA4 BA3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A1 high until RSTN and in the fundamental mode
+XMS7 A1 RSTN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS8 A1 OVTH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * second stage
 * C1 falls only to the comparator's tail level, so only an lvt PMOS turns on from it. The
 * header XMS6 removes that device's leakage in power-down.
 XMS6 C2H ENL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP7 C2 C1 C2H VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* or the amplitude comparator, the same device on the same header
+XMPA C2 A1 C2H VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second-stage load, 0.5 uA
 XBS1 C2 NB BS1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBS2 BS1 NB BS2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -102,6 +130,11 @@ CWC1 C1 VSS 4.5f
 CWC2H C2H VSS 1.5f
 CWC2 C2 VSS 3f
 CWC3 C3 VSS 2.25f
+CWA1 A1 VSS 3f
+CWAD AD VSS 3f
+CWAS AS VSS 1.5f
+CWAR AR VSS 1.5f
+CWAW AW VSS 0.75f
 CWVCTL VCTL VSS 22.5f
 CWAMPOK AMPOK VSS 15f
 .ends

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from model import EN_STEP, bessel_ratio, crossing, crossing_rate, delay_from_record, tanh_fit  # noqa: E402
+from model import EN_STEP, analyse_ota, bessel_ratio, crossing, crossing_rate, delay_from_record, tanh_fit  # noqa: E402
 from xomeasure import MeasurementError  # noqa: E402
 
 
@@ -115,3 +115,27 @@ def test_delay_from_record_refuses_a_missing_reset_or_a_moving_level():
     t, rstn, gate = delay_record(3e-6, 100e-6)
     with pytest.raises(MeasurementError):
         delay_from_record(t, rstn, [gate], 1.8)
+
+
+def write_ota_sweep(folder, trip):
+    """Falling OTA transfer with AMPOK stepping to the rail at the difference trip."""
+    difference = np.linspace(-0.3, 0.3, 301)
+    vctl = 0.45 + 1.12 * 0.5 * (1 - np.tanh((difference + 0.04) / 0.06))
+    ampok = np.where(difference > trip, 1.62, 0.0)
+    rows = ["v-sweep v(vctl) v(ampok)"] + [f"{x:.6e} {v:.6e} {a:.6e}" for x, v, a in zip(difference, vctl, ampok)]
+    (folder / "ota_ovt_hi.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_analyse_ota_gives_the_trip_as_difference_and_vctl(tmp_path):
+    # the trip lies halfway between the samples at -0.200 and -0.198 V
+    write_ota_sweep(tmp_path, -0.199)
+    ota = analyse_ota(tmp_path, "ovt_hi", 1.62)
+    assert ota["ampok_difference"] == pytest.approx(-0.199, abs=1e-6)
+    expected = 0.45 + 1.12 * 0.5 * (1 - math.tanh((-0.199 + 0.04) / 0.06))
+    assert ota["ampok_vctl"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_analyse_ota_refuses_an_ampok_that_never_switches(tmp_path):
+    write_ota_sweep(tmp_path, 0.5)
+    with pytest.raises(MeasurementError):
+        analyse_ota(tmp_path, "ovt_hi", 1.62)
