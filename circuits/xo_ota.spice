@@ -60,9 +60,9 @@ XBC4 BC3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58
 
 * amplitude comparator, overtone mode only
 * In the overtone mode the core's full-gain swing at ss_cold lies below the detector's setpoint,
-* so VCTL stays on its rail. A1 falls once VPK is within about 200 mV of VREF, about 0.4 Vpp at
-* XOUT at ss_cold, and AMPOK rises with it. The offset is the 0.5 uA sink times half of the
-* 670 kohm between the sources, plus the body effect on the VREF side's higher source.
+* so VCTL stays on its rail. A1 falls once VPK is within 170 to 200 mV of VREF over the corners,
+* 0.40 to 0.43 Vpp at XOUT, and AMPOK rises with it. The offset is the 0.5 uA sink times half of
+* the 670 kohm between the sources, plus the body effect on the VREF side's higher source.
 * W/L = 4, weak inversion at 0.25 uA a side; lvt for the headroom above the sink at VPK's level
 XMA1 A1 VPK AS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2 AD VREF AR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
