@@ -10,6 +10,7 @@ printed them.
 | Bench | Extracted | Schematic | Last line of its run at ss 85 C 1.62 V |
 |---|---|---|---|
 | rneg | xo_core xo_peak | xo_bias xo_capbank xo_ota xo_qualifier xo_servo xo_squarer | Not a sign-off. Schematic of xo_qualifier, xo_bias, xo_servo, xo_capbank, xo_ota and 1 more |
+| trap | xo_core xo_peak | xo_bias xo_capbank xo_ota xo_qualifier xo_servo xo_squarer | Not a sign-off. Schematic of xo_qualifier, xo_bias, xo_servo, xo_capbank, xo_ota and 1 more |
 | peak_transfer | xo_peak |  | Not a sign-off. Configured netlists |
 | ota_headroom | xo_peak | xo_ota | Not a sign-off. Schematic of xo_ota |
 | dcloop | xo_core xo_peak | xo_bias xo_capbank xo_ota xo_servo xo_squarer | Not a sign-off. Schematic of xo_bias, xo_servo, xo_capbank, xo_ota, xo_squarer |
@@ -40,10 +41,21 @@ figures as printed.
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| rneg_hi | 440.701 ohm (at least 160) | met on the schematic |
-| rneg_lo | 947.46 ohm (at least 320) | met on the schematic |
-| overtone_hi | -51.3798 ohm (at least -360) | met on the schematic |
-| overtone_lo | -106.521 ohm (at least -720) | met on the schematic |
+| rneg_hi | 434.009 ohm (at least 160) | met on the schematic |
+| rneg_lo | 939.636 ohm (at least 320) | met on the schematic |
+| overtone_hi | -48.4702 ohm (at least -360) | met on the schematic |
+| overtone_lo | -104.871 ohm (at least -720) | met on the schematic |
+
+### trap (xo_core and xo_capbank with the board trap, overtone mode)
+
+| Row | Value and limit | Verdict |
+|---|---|---|
+| trap_overtone_hi | 383.165 ohm (at least 480) | missed on the schematic |
+| trap_overtone_lo | 789.184 ohm (at least 960) | missed on the schematic |
+| trap_fundamental_hi | 853.222 ohm (at least 0) | met on the schematic |
+| trap_fundamental_lo | 482.056 ohm (at least 0) | met on the schematic |
+| trap_fifth_hi | -24.3719 ohm (at least -166.7) | met on the schematic |
+| trap_fifth_lo | -186.461 ohm (at least -333.3) | met on the schematic |
 
 ### peak_transfer (xo_peak)
 
@@ -59,31 +71,34 @@ figures as printed.
 |---|---|---|
 | ota_headroom_regulated | 158.745 mV (at least 0) | met on the schematic |
 | ota_headroom_top | 238.311 mV (at least 0) | met on the schematic |
-| ota_pole | 84.7253 kHz (at least 42) | met on the schematic |
+| ota_pole | 84.1904 kHz (at least 42) | met on the schematic |
 
 ### dcloop (xo_servo)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| servo | 76.5301 deg (at least 60) | met on the schematic |
-| servo_crossover | 42.7897 kHz (at least 35) | met on the schematic |
+| servo | 76.2456 deg (at least 60) | met on the schematic |
+| servo_crossover | 42.7636 kHz (at least 35) | met on the schematic |
+| trap_servo | 70.818 deg (at least 60) | met on the schematic |
+| trap_servo_crossover | 41.6031 kHz (at least 35) | met on the schematic |
 
 ### wake (xo_bias, start sequence)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| wake | 43.63 us (at most 100) | met on the schematic |
-| clk_quiet_wake | 0.0001716 V (at most 0.1) | met on the schematic |
-| ready_quiet_wake | 5.461e-07 V (at most 0.1) | met on the schematic |
-| vctl_start | 0.05505 V (at most 0.2) | met on the schematic |
-| ampok_start | 4.776e-05 V (at most 0.1) | met on the schematic |
+| wake | 43.72 us (at most 100) | met on the schematic |
+| clk_quiet_wake | 9.339e-05 V (at most 0.1) | met on the schematic |
+| ready_quiet_wake | 1.545e-07 V (at most 0.1) | met on the schematic |
+| trap_wake | 45.19 us (at most 100) | met on the schematic |
+| vctl_start | 0.05506 V (at most 0.2) | met on the schematic |
+| ampok_start | 2.613e-05 V (at most 0.1) | met on the schematic |
 
 ### duty (xo_squarer)
 
 The run printed no row. Its figures as printed:
 
 ```
-duty ss_cold temp=85.0: vm1=0.76094, vb1=0.76094, trip_offset_mv=0, xin_10_0p6_vpp=0.6025, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.601, xin_5_1p2_vpp=1.202, duty_hi_pct=49.355, duty_lo_pct=49.558
+duty ss_cold temp=85.0: vm1=0.76094, vb1=0.76094, trip_offset_mv=0, xin_10_0p6_vpp=0.6025, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.601, xin_5_1p2_vpp=1.202, duty_hi_pct=49.465, duty_lo_pct=49.661
 ```
 
 ### qual_power (xo_qualifier as kit cells)
@@ -98,10 +113,21 @@ duty ss_cold temp=85.0: vm1=0.76094, vb1=0.76094, trip_offset_mv=0, xin_10_0p6_v
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| rneg_hi | 708.894 ohm (at least 160) | met on the schematic |
-| rneg_lo | 1653.88 ohm (at least 320) | met on the schematic |
-| overtone_hi | -93.015 ohm (at least -360) | met on the schematic |
-| overtone_lo | -208.077 ohm (at least -720) | met on the schematic |
+| rneg_hi | 704.217 ohm (at least 160) | met on the schematic |
+| rneg_lo | 1644.78 ohm (at least 320) | met on the schematic |
+| overtone_hi | -91.3457 ohm (at least -360) | met on the schematic |
+| overtone_lo | -206.388 ohm (at least -720) | met on the schematic |
+
+### trap (xo_core and xo_capbank with the board trap, overtone mode)
+
+| Row | Value and limit | Verdict |
+|---|---|---|
+| trap_overtone_hi | 564.264 ohm (at least 480) | met on the schematic |
+| trap_overtone_lo | 1129.3 ohm (at least 960) | met on the schematic |
+| trap_fundamental_hi | 1025.08 ohm (at least 0) | met on the schematic |
+| trap_fundamental_lo | 761.462 ohm (at least 0) | met on the schematic |
+| trap_fifth_hi | -227.173 ohm (at least -166.7) | missed on the schematic |
+| trap_fifth_lo | -409.605 ohm (at least -333.3) | missed on the schematic |
 
 ### peak_transfer (xo_peak)
 
@@ -117,31 +143,34 @@ duty ss_cold temp=85.0: vm1=0.76094, vb1=0.76094, trip_offset_mv=0, xin_10_0p6_v
 |---|---|---|
 | ota_headroom_regulated | 157.404 mV (at least 0) | met on the schematic |
 | ota_headroom_top | 305.999 mV (at least 0) | met on the schematic |
-| ota_pole | 142.168 kHz (at least 42) | met on the schematic |
+| ota_pole | 141.048 kHz (at least 42) | met on the schematic |
 
 ### dcloop (xo_servo)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| servo | 70.2118 deg (at least 60) | met on the schematic |
-| servo_crossover | 81.0859 kHz (at least 35) | met on the schematic |
+| servo | 69.9274 deg (at least 60) | met on the schematic |
+| servo_crossover | 81.062 kHz (at least 35) | met on the schematic |
+| trap_servo | 74.7987 deg (at least 60) | met on the schematic |
+| trap_servo_crossover | 55.5886 kHz (at least 35) | met on the schematic |
 
 ### wake (xo_bias, start sequence)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| wake | 29.53 us (at most 100) | met on the schematic |
-| clk_quiet_wake | 0.0003299 V (at most 0.1) | met on the schematic |
-| ready_quiet_wake | 5.989e-07 V (at most 0.1) | met on the schematic |
-| vctl_start | 0.1735 V (at most 0.2) | met on the schematic |
-| ampok_start | 3.383e-05 V (at most 0.1) | met on the schematic |
+| wake | 29.64 us (at most 100) | met on the schematic |
+| clk_quiet_wake | 0.0001516 V (at most 0.1) | met on the schematic |
+| ready_quiet_wake | 3.705e-07 V (at most 0.1) | met on the schematic |
+| trap_wake | 22.23 us (at most 100) | met on the schematic |
+| vctl_start | 0.1739 V (at most 0.2) | met on the schematic |
+| ampok_start | 2.744e-05 V (at most 0.1) | met on the schematic |
 
 ### duty (xo_squarer)
 
 The run printed no row. Its figures as printed:
 
 ```
-duty ff_hot temp=-40.0: vm1=0.89367, vb1=0.89367, trip_offset_mv=0, xin_10_0p6_vpp=0.6027, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.6011, xin_5_1p2_vpp=1.202, duty_hi_pct=49.71, duty_lo_pct=50.219
+duty ff_hot temp=-40.0: vm1=0.89367, vb1=0.89367, trip_offset_mv=0, xin_10_0p6_vpp=0.6026, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.6011, xin_5_1p2_vpp=1.202, duty_hi_pct=50.259, duty_lo_pct=50.238
 ```
 
 ### qual_power (xo_qualifier as kit cells)
@@ -156,10 +185,21 @@ duty ff_hot temp=-40.0: vm1=0.89367, vb1=0.89367, trip_offset_mv=0, xin_10_0p6_v
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| rneg_hi | 565.415 ohm (at least 160) | met on the schematic |
-| rneg_lo | 1292.42 ohm (at least 320) | met on the schematic |
-| overtone_hi | -69.5207 ohm (at least -360) | met on the schematic |
-| overtone_lo | -152.906 ohm (at least -720) | met on the schematic |
+| rneg_hi | 558.862 ohm (at least 160) | met on the schematic |
+| rneg_lo | 1282.76 ohm (at least 320) | met on the schematic |
+| overtone_hi | -66.8972 ohm (at least -360) | met on the schematic |
+| overtone_lo | -151.047 ohm (at least -720) | met on the schematic |
+
+### trap (xo_core and xo_capbank with the board trap, overtone mode)
+
+| Row | Value and limit | Verdict |
+|---|---|---|
+| trap_overtone_hi | 478.883 ohm (at least 480) | missed on the schematic |
+| trap_overtone_lo | 941.614 ohm (at least 960) | missed on the schematic |
+| trap_fundamental_hi | 867.648 ohm (at least 0) | met on the schematic |
+| trap_fundamental_lo | 579.395 ohm (at least 0) | met on the schematic |
+| trap_fifth_hi | -113.496 ohm (at least -166.7) | met on the schematic |
+| trap_fifth_lo | -299.122 ohm (at least -333.3) | met on the schematic |
 
 ### peak_transfer (xo_peak)
 
@@ -175,31 +215,34 @@ duty ff_hot temp=-40.0: vm1=0.89367, vb1=0.89367, trip_offset_mv=0, xin_10_0p6_v
 |---|---|---|
 | ota_headroom_regulated | 120.533 mV (at least 0) | met on the schematic |
 | ota_headroom_top | 242.403 mV (at least 0) | met on the schematic |
-| ota_pole | 128.187 kHz (at least 42) | met on the schematic |
+| ota_pole | 127.178 kHz (at least 42) | met on the schematic |
 
 ### dcloop (xo_servo)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| servo | 83.4715 deg (at least 60) | met on the schematic |
-| servo_crossover | 50.3681 kHz (at least 35) | met on the schematic |
+| servo | 83.2704 deg (at least 60) | met on the schematic |
+| servo_crossover | 50.3279 kHz (at least 35) | met on the schematic |
+| trap_servo | 80.7076 deg (at least 60) | met on the schematic |
+| trap_servo_crossover | 44.1351 kHz (at least 35) | met on the schematic |
 
 ### wake (xo_bias, start sequence)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| wake | 35.37 us (at most 100) | met on the schematic |
-| clk_quiet_wake | 0.0002432 V (at most 0.1) | met on the schematic |
-| ready_quiet_wake | 7.033e-07 V (at most 0.1) | met on the schematic |
-| vctl_start | 0.08437 V (at most 0.2) | met on the schematic |
-| ampok_start | 4.044e-05 V (at most 0.1) | met on the schematic |
+| wake | 35.48 us (at most 100) | met on the schematic |
+| clk_quiet_wake | 4.584e-05 V (at most 0.1) | met on the schematic |
+| ready_quiet_wake | 8.615e-07 V (at most 0.1) | met on the schematic |
+| trap_wake | 32.55 us (at most 100) | met on the schematic |
+| vctl_start | 0.08448 V (at most 0.2) | met on the schematic |
+| ampok_start | 5.291e-05 V (at most 0.1) | met on the schematic |
 
 ### duty (xo_squarer)
 
 The run printed no row. Its figures as printed:
 
 ```
-duty ff_hot vdd=1.62: vm1=0.79079, vb1=0.79079, trip_offset_mv=0, xin_10_0p6_vpp=0.6027, xin_10_1p2_vpp=1.206, xin_5_0p6_vpp=0.6011, xin_5_1p2_vpp=1.202, duty_hi_pct=49.17, duty_lo_pct=49.473
+duty ff_hot vdd=1.62: vm1=0.79079, vb1=0.79079, trip_offset_mv=0, xin_10_0p6_vpp=0.6026, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.6011, xin_5_1p2_vpp=1.202, duty_hi_pct=49.047, duty_lo_pct=49.458
 ```
 
 ### qual_power (xo_qualifier as kit cells)
@@ -214,10 +257,21 @@ duty ff_hot vdd=1.62: vm1=0.79079, vb1=0.79079, trip_offset_mv=0, xin_10_0p6_vpp
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| rneg_hi | 584.31 ohm (at least 160) | met on the schematic |
-| rneg_lo | 1278.07 ohm (at least 320) | met on the schematic |
-| overtone_hi | -70.6473 ohm (at least -360) | met on the schematic |
-| overtone_lo | -149.534 ohm (at least -720) | met on the schematic |
+| rneg_hi | 576.892 ohm (at least 160) | met on the schematic |
+| rneg_lo | 1267.16 ohm (at least 320) | met on the schematic |
+| overtone_hi | -68.3366 ohm (at least -360) | met on the schematic |
+| overtone_lo | -147.623 ohm (at least -720) | met on the schematic |
+
+### trap (xo_core and xo_capbank with the board trap, overtone mode)
+
+| Row | Value and limit | Verdict |
+|---|---|---|
+| trap_overtone_hi | 596.445 ohm (at least 480) | met on the schematic |
+| trap_overtone_lo | 1088.35 ohm (at least 960) | met on the schematic |
+| trap_fundamental_hi | 989.559 ohm (at least 0) | met on the schematic |
+| trap_fundamental_lo | 648.64 ohm (at least 0) | met on the schematic |
+| trap_fifth_hi | -142.661 ohm (at least -166.7) | met on the schematic |
+| trap_fifth_lo | -263.711 ohm (at least -333.3) | met on the schematic |
 
 ### peak_transfer (xo_peak)
 
@@ -233,31 +287,34 @@ duty ff_hot vdd=1.62: vm1=0.79079, vb1=0.79079, trip_offset_mv=0, xin_10_0p6_vpp
 |---|---|---|
 | ota_headroom_regulated | 196.401 mV (at least 0) | met on the schematic |
 | ota_headroom_top | 303.47 mV (at least 0) | met on the schematic |
-| ota_pole | 94.7146 kHz (at least 42) | met on the schematic |
+| ota_pole | 94.1233 kHz (at least 42) | met on the schematic |
 
 ### dcloop (xo_servo)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| servo | 63.0912 deg (at least 60) | met on the schematic |
-| servo_crossover | 66.3822 kHz (at least 35) | met on the schematic |
+| servo | 61.6684 deg (at least 60) | met on the schematic |
+| servo_crossover | 66.3491 kHz (at least 35) | met on the schematic |
+| trap_servo | 66.2954 deg (at least 60) | met on the schematic |
+| trap_servo_crossover | 50.8593 kHz (at least 35) | met on the schematic |
 
 ### wake (xo_bias, start sequence)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| wake | 37.24 us (at most 100) | met on the schematic |
-| clk_quiet_wake | 0.0003582 V (at most 0.1) | met on the schematic |
-| ready_quiet_wake | 5.937e-07 V (at most 0.1) | met on the schematic |
-| vctl_start | 0.07884 V (at most 0.2) | met on the schematic |
-| ampok_start | 3.514e-05 V (at most 0.1) | met on the schematic |
+| wake | 37.33 us (at most 100) | met on the schematic |
+| clk_quiet_wake | 0.0001652 V (at most 0.1) | met on the schematic |
+| ready_quiet_wake | 5.918e-07 V (at most 0.1) | met on the schematic |
+| trap_wake | 21.84 us (at most 100) | met on the schematic |
+| vctl_start | 0.07885 V (at most 0.2) | met on the schematic |
+| ampok_start | 3.194e-05 V (at most 0.1) | met on the schematic |
 
 ### duty (xo_squarer)
 
 The run printed no row. Its figures as printed:
 
 ```
-duty ss_cold vdd=1.98: vm1=0.86737, vb1=0.86737, trip_offset_mv=0, xin_10_0p6_vpp=0.6025, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.601, xin_5_1p2_vpp=1.202, duty_hi_pct=50.292, duty_lo_pct=50.334
+duty ss_cold vdd=1.98: vm1=0.86737, vb1=0.86737, trip_offset_mv=0, xin_10_0p6_vpp=0.6024, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.601, xin_5_1p2_vpp=1.202, duty_hi_pct=50.421, duty_lo_pct=50.429
 ```
 
 ### qual_power (xo_qualifier as kit cells)
@@ -272,10 +329,21 @@ duty ss_cold vdd=1.98: vm1=0.86737, vb1=0.86737, trip_offset_mv=0, xin_10_0p6_vp
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| rneg_hi | 642.042 ohm (at least 160) | met on the schematic |
-| rneg_lo | 1481.31 ohm (at least 320) | met on the schematic |
-| overtone_hi | -81.2674 ohm (at least -360) | met on the schematic |
-| overtone_lo | -180.342 ohm (at least -720) | met on the schematic |
+| rneg_hi | 634.365 ohm (at least 160) | met on the schematic |
+| rneg_lo | 1466.17 ohm (at least 320) | met on the schematic |
+| overtone_hi | -78.7516 ohm (at least -360) | met on the schematic |
+| overtone_lo | -177.967 ohm (at least -720) | met on the schematic |
+
+### trap (xo_core and xo_capbank with the board trap, overtone mode)
+
+| Row | Value and limit | Verdict |
+|---|---|---|
+| trap_overtone_hi | 549.851 ohm (at least 480) | met on the schematic |
+| trap_overtone_lo | 1073.04 ohm (at least 960) | met on the schematic |
+| trap_fundamental_hi | 930.409 ohm (at least 0) | met on the schematic |
+| trap_fundamental_lo | 672.556 ohm (at least 0) | met on the schematic |
+| trap_fifth_hi | -181.861 ohm (at least -166.7) | missed on the schematic |
+| trap_fifth_lo | -353.139 ohm (at least -333.3) | missed on the schematic |
 
 ### peak_transfer (xo_peak)
 
@@ -291,31 +359,34 @@ duty ss_cold vdd=1.98: vm1=0.86737, vb1=0.86737, trip_offset_mv=0, xin_10_0p6_vp
 |---|---|---|
 | ota_headroom_regulated | 128.687 mV (at least 0) | met on the schematic |
 | ota_headroom_top | 296.533 mV (at least 0) | met on the schematic |
-| ota_pole | 152.003 kHz (at least 42) | met on the schematic |
+| ota_pole | 150.809 kHz (at least 42) | met on the schematic |
 
 ### dcloop (xo_servo)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| servo | 81.1645 deg (at least 60) | met on the schematic |
-| servo_crossover | 63.1443 kHz (at least 35) | met on the schematic |
+| servo | 80.0733 deg (at least 60) | met on the schematic |
+| servo_crossover | 63.139 kHz (at least 35) | met on the schematic |
+| trap_servo | 79.586 deg (at least 60) | met on the schematic |
+| trap_servo_crossover | 55.2822 kHz (at least 35) | met on the schematic |
 
 ### wake (xo_bias, start sequence)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| wake | 18.66 us (at most 100) | met on the schematic |
-| clk_quiet_wake | 0.000207 V (at most 0.1) | met on the schematic |
-| ready_quiet_wake | 2.702e-07 V (at most 0.1) | met on the schematic |
-| vctl_start | 0.1447 V (at most 0.2) | met on the schematic |
-| ampok_start | 4.114e-05 V (at most 0.1) | met on the schematic |
+| wake | 18.54 us (at most 100) | met on the schematic |
+| clk_quiet_wake | 9.331e-05 V (at most 0.1) | met on the schematic |
+| ready_quiet_wake | 4.68e-07 V (at most 0.1) | met on the schematic |
+| trap_wake | 31.97 us (at most 100) | met on the schematic |
+| vctl_start | 0.1621 V (at most 0.2) | met on the schematic |
+| ampok_start | 4.11e-05 V (at most 0.1) | met on the schematic |
 
 ### duty (xo_squarer)
 
 The run printed no row. Its figures as printed:
 
 ```
-duty ss_rclow: vm1=0.70653, vb1=0.70653, trip_offset_mv=0, xin_10_0p6_vpp=0.6028, xin_10_1p2_vpp=1.206, xin_5_0p6_vpp=0.6012, xin_5_1p2_vpp=1.202, duty_hi_pct=49.421, duty_lo_pct=50.557
+duty ss_rclow: vm1=0.70653, vb1=0.70653, trip_offset_mv=0, xin_10_0p6_vpp=0.6028, xin_10_1p2_vpp=1.206, xin_5_0p6_vpp=0.6011, xin_5_1p2_vpp=1.202, duty_hi_pct=49.498, duty_lo_pct=50.631
 ```
 
 ### qual_power (xo_qualifier as kit cells)
@@ -330,10 +401,21 @@ duty ss_rclow: vm1=0.70653, vb1=0.70653, trip_offset_mv=0, xin_10_0p6_vpp=0.6028
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| rneg_hi | 496.098 ohm (at least 160) | met on the schematic |
-| rneg_lo | 1074.11 ohm (at least 320) | met on the schematic |
-| overtone_hi | -58.629 ohm (at least -360) | met on the schematic |
-| overtone_lo | -122.591 ohm (at least -720) | met on the schematic |
+| rneg_hi | 488.5 ohm (at least 160) | met on the schematic |
+| rneg_lo | 1064.45 ohm (at least 320) | met on the schematic |
+| overtone_hi | -55.8207 ohm (at least -360) | met on the schematic |
+| overtone_lo | -120.729 ohm (at least -720) | met on the schematic |
+
+### trap (xo_core and xo_capbank with the board trap, overtone mode)
+
+| Row | Value and limit | Verdict |
+|---|---|---|
+| trap_overtone_hi | 466.531 ohm (at least 480) | missed on the schematic |
+| trap_overtone_lo | 902.019 ohm (at least 960) | missed on the schematic |
+| trap_fundamental_hi | 900.533 ohm (at least 0) | met on the schematic |
+| trap_fundamental_lo | 542.708 ohm (at least 0) | met on the schematic |
+| trap_fifth_hi | -70.042 ohm (at least -166.7) | met on the schematic |
+| trap_fifth_lo | -215.282 ohm (at least -333.3) | met on the schematic |
 
 ### peak_transfer (xo_peak)
 
@@ -349,31 +431,34 @@ duty ss_rclow: vm1=0.70653, vb1=0.70653, trip_offset_mv=0, xin_10_0p6_vpp=0.6028
 |---|---|---|
 | ota_headroom_regulated | 194.307 mV (at least 0) | met on the schematic |
 | ota_headroom_top | 246.038 mV (at least 0) | met on the schematic |
-| ota_pole | 79.7714 kHz (at least 42) | met on the schematic |
+| ota_pole | 79.2709 kHz (at least 42) | met on the schematic |
 
 ### dcloop (xo_servo)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| servo | 67.6914 deg (at least 60) | met on the schematic |
-| servo_crossover | 50.6998 kHz (at least 35) | met on the schematic |
+| servo | 66.4713 deg (at least 60) | met on the schematic |
+| servo_crossover | 50.6445 kHz (at least 35) | met on the schematic |
+| trap_servo | 67.8122 deg (at least 60) | met on the schematic |
+| trap_servo_crossover | 41.2416 kHz (at least 35) | met on the schematic |
 
 ### wake (xo_bias, start sequence)
 
 | Row | Value and limit | Verdict |
 |---|---|---|
-| wake | 46.68 us (at most 100) | met on the schematic |
-| clk_quiet_wake | 0.0004167 V (at most 0.1) | met on the schematic |
-| ready_quiet_wake | 6.468e-07 V (at most 0.1) | met on the schematic |
-| vctl_start | 0.06972 V (at most 0.2) | met on the schematic |
-| ampok_start | 5.491e-05 V (at most 0.1) | met on the schematic |
+| wake | 46.78 us (at most 100) | met on the schematic |
+| clk_quiet_wake | 0.0001493 V (at most 0.1) | met on the schematic |
+| ready_quiet_wake | 9.891e-07 V (at most 0.1) | met on the schematic |
+| trap_wake | 51.93 us (at most 100) | met on the schematic |
+| vctl_start | 0.06978 V (at most 0.2) | met on the schematic |
+| ampok_start | 4.05e-05 V (at most 0.1) | met on the schematic |
 
 ### duty (xo_squarer)
 
 The run printed no row. Its figures as printed:
 
 ```
-duty ff_rchigh: vm1=0.95731, vb1=0.95731, trip_offset_mv=0, xin_10_0p6_vpp=0.6024, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.601, xin_5_1p2_vpp=1.202, duty_hi_pct=49.466, duty_lo_pct=49.764
+duty ff_rchigh: vm1=0.95731, vb1=0.95731, trip_offset_mv=0, xin_10_0p6_vpp=0.6024, xin_10_1p2_vpp=1.205, xin_5_0p6_vpp=0.601, xin_5_1p2_vpp=1.202, duty_hi_pct=49.469, duty_lo_pct=49.676
 ```
 
 ### qual_power (xo_qualifier as kit cells)
