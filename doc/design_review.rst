@@ -204,8 +204,8 @@ the landed core.
    * - R4-3
      - The model's start-up was timed from the seed, while the row counts from EN.
      - low
-     - The model bench runs the bias, core and servo from an EN step at the corner and adds EN to
-       RSTN and the settling of the gate and XOUT to every start-up figure.
+     - The model bench runs the macro from an EN step at the corner with the crystal at rest and
+       adds EN to RSTN and the settling of the gate and XOUT to every start-up figure.
      - model (rows startup_hi, startup_lo, trap_startup_hi and trap_startup_lo at ss_cold, with
        start_delay_us printed)
    * - R4-4
@@ -219,8 +219,9 @@ the landed core.
        22.5 minutes and steady at about 17 minutes a corner.
      - medium
      - ngspice lowers trtol to 1 in every deck that holds the d_cosim qualifier, so boot and
-       enpulse now keep the default of 7 (xtrtol). boot and enpulse stop once their figures can be
-       read, and the overtone mode's records run one range a run.
+       enpulse now keep the default of 7 (xtrtol), and wake too. boot and enpulse stop once their
+       figures can be read. The overtone mode's seeded runs are one bench a range and hold their
+       rows at tt.
      - .ci/run prints its wall and CPU time; the datasheet lists each bench's minutes
    * - R5-1
      - The overtone's negative resistance collapses where the trap's resonance with XOUT nears the
@@ -256,5 +257,6 @@ the landed core.
      - CI shows the mode with the AC rows, a seeded run at the setpoint and the model at ss_cold.
        `make boot_overtone` runs the transistor start from a seed under a tenth of the swing at
        tt, high range, and its result is recorded in the datasheet.
-     - steady_overtone (rows trap_swing_*, trap_clk_*, trap_duty_*, trap_idd_hi and trap_hold_*);
-       model (trap_startup_hi and trap_startup_lo); the boot_overtone record
+     - steady_ovt_hi and steady_ovt_lo at tt (rows trap_swing_*, trap_clk_*, trap_duty_*,
+       trap_idd_hi and trap_hold_*); model_overtone at ss_cold (trap_startup_hi and
+       trap_startup_lo); the boot_overtone record

@@ -74,9 +74,21 @@ datasheet (`doc/datasheet.md`) gives every row at every corner with its view and
 | Phase noise at 10 kHz, 10 MHz, estimate from .noise | -154.4 dBc/Hz (ff_hot) | at most -135 dBc/Hz (stretch) | noise |
 | Pushing from 1.62 to 1.98 V, 10 / 5 MHz | -1.0 / -2.4 ppm | printed (stretch) | push |
 
+The overtone mode, with its trap on the board:
+
+| Figure | Worst over the corners | Limit | Run |
+|---|---|---|---|
+| Negative resistance at the overtone, trap at -10%, nominal, +10%, Q 40 and 30, 10 / 5 MHz | «R3» | at least 480 / 960 ohm (project) | trap |
+| Real part at the fundamental, 10 / 5 MHz | «R1» | at least 0 (project) | trap |
+| Real part at the fifth overtone, 10 / 5 MHz | «R5» | at least -166.7 / -333.3 ohm (project) | trap |
+| Servo phase margin and crossover with the trap | «SERVO» | at least 60 deg, 35 kHz (project) | dcloop |
+| Wake with the trap | «WAKE» | at most 100 us (project) | wake |
+| Start-up from EN, 10 / 5 MHz, model | «START» | at most 10 tau3 (project) | model_overtone |
+| Regulated swing, CLK above fs, duty, supply current, 10 MHz, seeded | «SEEDED» | as the fundamental's (project) | steady_ovt_hi |
+
 What is still open, and why, is listed in `signoff/pending`, which CI prints: one planted slip
-that stays under its limit, and the LC trap for third-overtone crystals, a later step of the
-specification.
+that stays under its limit, the overtone mode's trap rows at five of the six crossings, and its
+seeded runs outside tt, where the high range regulates under 0.6 Vpp at ss_cold.
 
 ## Getting started
 
@@ -90,11 +102,12 @@ make test       # the measurement code's tests, then signoff run on each configu
 ```
 
 `make NAME` runs one bench at the typical corner (rneg, steady, duty, wake, dcloop, pdown, boot,
-enpulse, noise, push). `make layout` draws xo_core and xo_peak into build/layout with Magic, `make
+enpulse, noise, push, trap, trapring). `make layout` draws xo_core and xo_peak into build/layout with Magic, `make
 model` compiles the Verilog-A model, and `make flow` takes the qualifier through the stock OpenROAD
-flow into build/flow. Two records run
-outside CI: `make enfall` records EN falling while oscillating at ss_cold and ff_hot, and
-`scripts/crossings.sh` runs each block's shortest bench at the crossings into doc/crossings.md.
+flow into build/flow. Three records run outside CI: `make enfall` records EN falling while
+oscillating at ss_cold and ff_hot, `make boot_overtone` starts the overtone mode on transistors
+from a seed under a tenth of the swing at tt, and `scripts/crossings.sh` runs each block's
+shortest bench at the crossings into doc/crossings.md.
 
 ## Sign-off
 

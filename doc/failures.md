@@ -349,3 +349,21 @@ level of VDD - 0.38 V, and the qualifier never counts. The model prints no relea
 (trap_startup_hi) with the first trap values (VCTL near 1.37 V, steady_ovt_hi at 0.68 Vpp), and
 again with the present trap and XIN's lossy plate (VCTL 1.539 V at the end of the model's run,
 model_overtone at ss_cold). These are the first two attempts on the row.
+
+The third attempt gives xo_ota an amplitude comparator for the overtone mode: an lvt pair on VPK
+and VREF with a 0.5 uA sink and 670 kohm between its sources, switched in by OVTH, so AMPOK rises
+once VPK is within 170 to 200 mV of VREF (0.40 to 0.43 Vpp at XOUT) whether or not VCTL has left
+its rail. The model reads that trip from the OTA run and takes AMPOK from the detector's
+difference in the overtone mode. trap_startup_hi then reads 7.63 tau3 at ss_cold and
+trap_startup_lo 7.47 tau3, both released on the overtone (model_overtone at ss_cold). Its first
+resistor of 720 kohm put the trip at -219 mV, beyond the design's 180 mV, because the VREF side's
+source sits higher and its body effect adds to the offset.
+
+## Overtone mode's swing at ss_cold
+
+With AMPOK mended, the overtone seeded bench still finds no regulated point at ss_cold in the high
+range. Its drive steps give a net negative resistance of 76.6, 69.8 and 56.8 ohm at 0.613, 0.649
+and 0.681 Vpp against R3 = 120 ohm (steady_ovt_hi at ss_cold), so the swing would settle near 0.5
+Vpp, under the row's 0.6 Vpp, and the model's swing ends at 0.52 Vpp. At full current the core's
+large-signal transconductance falls to R3 at that swing, and the fifth overtone's row caps its
+small-signal level. The row stays open in signoff/pending.
