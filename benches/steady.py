@@ -59,6 +59,7 @@ MEASURE_CYCLES = 40
 # its hold, CLK frequency and current are judged over the last 500.
 SETTLE_SEEDED_CYCLES = 450
 HOLD_CYCLES = 500
+SEEDED_CYCLES = SETTLE_SEEDED_CYCLES + HOLD_CYCLES
 
 # saturation voltage of one core NMOS unit, from a bench copy of the unit at its gate and drain
 # voltages, since the core's own devices are renumbered in an extracted netlist
@@ -181,7 +182,7 @@ def regulated_point(steps, r1):
     raise MeasurementError("regulated swing lies outside the drive steps")
 
 
-def seeded_deck(env, key, point, settle=SETTLE_SEEDED_CYCLES):
+def seeded_deck(env, key, point):
     crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1.0 / fs
@@ -195,7 +196,7 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEA
 .ic {initial}
 
 .control
-tran {period / 100:.6g} {(settle + HOLD_CYCLES) * period:.9g} 0 {period / 100:.6g}
+tran {period / 100:.6g} {SEEDED_CYCLES * period:.9g} 0 {period / 100:.6g}
 wrdata seeded_{key}.dat v(xout) v(clk) i(VDD)
 .endc
 .end
@@ -261,7 +262,7 @@ def retry_window(tried, r1):
     return [end / FINE_SPACING ** 2, end / FINE_SPACING, end]
 
 
-def run_range(env, key, centre, cycles, seeded_settle=SETTLE_SEEDED_CYCLES):
+def run_range(env, key, centre, cycles):
     """Drive steps around centre amperes, each settling for cycles, the regulated point, then the seeded run."""
     crystal = crystal_for(key)
     folder = Path(env["SIGNOFF_DIR"])
@@ -297,7 +298,7 @@ def run_range(env, key, centre, cycles, seeded_settle=SETTLE_SEEDED_CYCLES):
     results[f"loop_gain_{key}"] = gain
     results[f"loop_crossover_{key}_khz"] = gain / (2 * math.pi * tau) / 1e3
 
-    run_deck(seeded_deck(env, key, point, seeded_settle), folder, f"seeded_{key}")
+    run_deck(seeded_deck(env, key, point), folder, f"seeded_{key}")
     results.update(measure_seeded(folder, key, point))
     return results, notes
 

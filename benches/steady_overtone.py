@@ -16,12 +16,6 @@ import steady  # noqa: E402
 # drive steps settle for as long as the fundamental crystals' in the same range
 SETTLE_CYCLES = {"ovt_hi": steady.SETTLE_CYCLES["hi"], "ovt_lo": steady.SETTLE_CYCLES["lo"]}
 
-# cycles the seeded run settles for before its 500 cycles of hold
-# The overtone's envelope moves three times slower than the fundamental's, and its seeded runs
-# drifted 0.15% or less over the hold after 450 cycles of settling, so 150 keep the hold's window
-# at a third of the cost of the settling.
-SEEDED_SETTLE = 150
-
 # XOUT swing that the first window of drive steps is centred on
 # The trap cancels most of XOUT's capacitance at the overtone, so the motional current of a given
 # swing moves with the trap's inductor and the MIM corner, and the window's centre is taken from an
@@ -55,7 +49,7 @@ def run_range(env, key):
     if not transfer > 0:
         raise MeasurementError(f"range {key}: XOUT does not respond to the motional current")
     centre = CENTRE_SWING[key] / (2 * transfer)
-    results, notes = steady.run_range(env, key, centre, SETTLE_CYCLES[key], SEEDED_SETTLE)
+    results, notes = steady.run_range(env, key, centre, SETTLE_CYCLES[key])
     notes.insert(0, f"step {key}: XOUT {transfer:.1f} V/A at fs, first window centred on {centre * 1e3:.3f} mA")
     return results, notes
 
