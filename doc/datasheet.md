@@ -78,10 +78,11 @@ event: every amplitude is the envelope sqrt(v^2 + (dv/dt / w0)^2) of a node's vo
 The run starts with 1 uV on XOUT and the core at full current. The start-up figure counts from
 EN: the bench runs the macro from an EN step at the corner with the crystal at rest and adds the
 time from EN until RSTN has risen and the core's gate and XOUT are within 10 mV of their final
-levels (start_delay_hi_us and start_delay_lo_us, «DELAY»). About 1.4 nV of it lands in
+levels (start_delay_hi_us and start_delay_lo_us, 20.5 and 21.2 us at ss_cold, with RSTN 4.24 us
+after EN). About 1.4 nV of it lands in
 the motional mode, so the envelope grows through some 19 e-folds to the setpoint. The transistor
 run drives the motional current across the pins at 0.95, 1.0 and 1.05 times the model's regulated
-value for «AGREE» cycles each, as the bench prints them (agree_cycles_hi and agree_cycles_lo), with the loop and servo closed, and reads the swing
+value for 250 (high) or 170 (low) cycles each, as the bench prints them (agree_cycles_hi and agree_cycles_lo), with the loop and servo closed, and reads the swing
 where the negative resistance equals R1. The amplitude loop is linearised at the model's regulated
 point. Its envelope obeys tau s u = (aI m + aA u) / R1, where aI and aA are the slopes of the
 model's net negative resistance against the logarithms of the core current and the swing, and m is
@@ -90,41 +91,40 @@ current into XOUT that the NMOS takes through its gate, from an AC run of the ma
 regulated VCTL (R2-3), and b is the change of the sources' current. The detector, OTA and current
 control close the loop through b.
 
-Figures of the models configuration's `signoff run` in `.ci/run` (model bench, xo_core and xo_peak
-extracted, the other blocks from their schematics):
+Figures of the models configuration's `signoff run` in a clean clone's `.ci/run` on commit 3f5688d
+(model bench, xo_core and xo_peak extracted, the other blocks from their schematics):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| start-up, high / low range | 1.85 / 1.63 tau | 2.17 / 1.99 tau | 1.64 / 1.40 tau |
-| AMPOK, high / low range | 1.71 / 1.53 tau | 2.02 / 1.89 tau | 1.50 / 1.30 tau |
-| regulated swing, model, high / low | 0.846 / 0.860 Vpp | 0.809 / 0.818 Vpp | 0.874 / 0.899 Vpp |
-| regulated swing, transistors, high / low | 0.892 / 0.904 Vpp | 0.847 / 0.856 Vpp | 0.915 / 0.931 Vpp |
-| swing error, high / low | 5.2 / 4.8% | 4.4 / 4.5% | 4.4 / 3.4% |
-| loop phase margin, high / low | 94.2 / 95.7 deg | 95.6 / 96.9 deg | 93.5 / 95.1 deg |
-| loop gain, high / low | 8.3 / 8.8 | 7.2 / 7.5 | 9.0 / 9.6 |
-| loop crossover, high / low | 2.34 / 0.79 kHz | 1.99 / 0.66 kHz | 2.63 / 0.90 kHz |
-| core gm at full gain, high range, and n | 1.70 mS at 100 uA, 2.27 | 1.76 mS at 88 uA, 2.50 | 1.64 mS at 109 uA, 2.15 |
+| start-up from EN, high / low range | 1.99 / 1.66 tau | 2.31 / 2.03 tau | 1.77 / 1.43 tau |
+| AMPOK, high / low range | 1.79 / 1.56 tau | 2.14 / 1.93 tau | 1.57 / 1.33 tau |
+| regulated swing, model, high / low | 0.841 / 0.858 Vpp | 0.805 / 0.816 Vpp | 0.868 / 0.896 Vpp |
+| regulated swing, transistors, high / low | 0.888 / 0.902 Vpp | 0.842 / 0.854 Vpp | 0.911 / 0.929 Vpp |
+| swing error, high / low | 5.3 / 4.9% | 4.3 / 4.5% | 4.8 / 3.6% |
+| loop phase margin, high / low | 94.5 / 95.8 deg | 96.0 / 97.1 deg | 93.8 / 95.2 deg |
+| loop gain, high / low | 8.0 / 8.6 | 6.9 / 7.3 | 8.6 / 9.4 |
+| loop crossover, high / low | 2.30 / 0.78 kHz | 1.95 / 0.65 kHz | 2.57 / 0.89 kHz |
 
 ![Model start-up from 1 uV at ss_cold](model_startup.png)
 
-The plan's hand estimate for ss_cold was about 1.3 tau in the high range. The model reads 2.17
-tau. Growth from the 1.4 nV that lands in the motional mode to AMPOK's level near 0.8 Vpp takes
+The plan's hand estimate for ss_cold was about 1.3 tau in the high range. The model reads 2.31
+tau, of which the start delay from EN is 0.03 tau. Growth from the 1.4 nV that lands in the motional mode to AMPOK's level near 0.8 Vpp takes
 19.5 e-folds, which at the full-gain Rneg of 13.3 R1 is already 1.6 tau. In the model's run the
 envelope grows at 11.7 e-folds a tau up to 0.1 Vpp, then the Bessel law compresses Gm, since the
 core runs in moderate inversion with n = Ib / (gm UT) of 2.5 and x passes 1 at a gate amplitude
 of about 50 mV. The last factor of eight to 0.8 Vpp takes 0.40 tau instead of 0.18, AMPOK comes at
-2.02 tau, and the 1026.5 cycles add 0.15 tau. The start-up stays under a quarter of the
+2.14 tau, and the 1026.5 cycles add 0.15 tau. The start-up stays under a quarter of the
 specification's ten tau.
 
-The model's swing is 3.4 to 5.2% under the transistors'. Of that, 1.3 to 2.1% is the transistors'
+The model's swing is 3.6 to 5.3% under the transistors'. Of that, 1.3 to 2.1% is the transistors'
 waveform: their peak-to-peak swing lies that much above twice their fundamental, while the
 model's XOUT carries only the fundamental. The rest, 1.8 to 3.8% of the fundamental, is not traced
 to one part. The fits of the OTA and of the current control lie within 4.9% and 3.9% of their
 spans, and the detector's straight line is taken through the three amplitudes nearest the
 setpoint.
 
-The model's loop gain (7.2 to 9.6) is the DC gain of the linearised loop. steady's loop gain (14.7
-to 21.2) is a different quantity, the secant slope of the net negative resistance between drive
+The model's loop gain (6.9 to 9.4) is the DC gain of the linearised loop. steady's loop gain (13.9
+to 20.5) is a different quantity, the secant slope of the net negative resistance between drive
 steps 8% apart. A change of the core's gross negative resistance moves the net one by the ratio of
 the gross value to R1 (1.2 to 1.4 here), so steady's figure reads higher.
 
@@ -203,7 +203,7 @@ DC block.
 
 1. The trap resonates with XOUT at f_t = 1 / (2 pi sqrt(L C_X)), with C_X = C2 + C0' C1 / (C0' + C1)
    and Cb much larger than C_X. It sits at about 0.75 fs in the high range and 0.83 fs in the low
-   range. The trapring bench reads the ring of the trap and the pins at «RING» after a kick
+   range. The trapring bench reads the ring of the trap and the pins at 7.71 MHz (high range) and 4.44 MHz (low range), the trap at -10%, after a kick
    (trapring at tt).
 2. At the overtone the trap leaves C2eff = C2 - 1 / (w^2 L - 1 / Cb) on XOUT, and the core's
    negative resistance is about gm C1 C2eff / (w^2 (C1 C2eff + C0' (C1 + C2eff))^2). C2eff is
@@ -242,7 +242,30 @@ The core and the detector are unchanged, and no inductor is on the chip.
 Figures are from the `signoff run` in `.ci/run` (xo_core and xo_peak extracted, the other blocks
 from their schematics, the model for start-up). The results table below gives every corner.
 
-«OVERTONE TABLE»
+| Figure | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|
+| negative resistance at the overtone, high / low | 566 / 1184 ohm | 532 / 972 ohm | 510 / 1004 ohm | at least 480 / 960 ohm | trap |
+| real part at the fundamental, high / low | 915 / 604 ohm | 918 / 583 ohm | 896 / 620 ohm | at least 0 | trap |
+| real part at the fifth overtone, high / low | -123 / -276 ohm | -110 / -233 ohm | -143 / -324 ohm | at least -166.7 / -333.3 ohm | trap |
+| ring after a kick without the crystal, late against early, high / low | 0.0003 / 0.019 | 0.0007 / 0.030 | 0.0001 / 0.009 | at most 0.5 | trapring |
+| servo phase margin and crossover | 73.0 deg, 47.7 kHz | 68.1 deg, 50.5 kHz | 79.3 deg, 44.3 kHz | at least 60 deg, 35 kHz | dcloop |
+| wake | 30.3 us | 37.4 us | 32.7 us | at most 100 us | wake |
+| start-up from EN, model, high / low | | 7.66 / 7.49 tau3 | | at most 10 tau3 | model_overtone |
+| regulated swing, high / low | 0.732 / 0.792 Vpp | | | 0.6 to 1.2 Vpp | steady_ovt_hi, steady_ovt_lo |
+| CLK above the overtone's fs, high / low | 107 / 48 ppm | | | 0 to 250 / 190 ppm | steady_ovt_hi, steady_ovt_lo |
+| CLK duty, high / low | 49.2 / 49.5% | | | 45 to 55% | steady_ovt_hi, steady_ovt_lo |
+| supply current, high range, qualifier included | 135 uA | | | at most 500 uA | steady_ovt_hi |
+| envelope drift over 500 cycles, high / low | 0.14 / 0.12% | | | -1 to 1% | steady_ovt_hi, steady_ovt_lo |
+
+The seeded overtone runs hold their rows at tt only, for CI time. Outside CI, steady_ovt_hi at
+ff_hot (`signoff sim`, on the circuits before the amplitude comparator, which the seeded run does
+not use since it holds RELEASE from the bench) read 0.813 Vpp, 116 ppm, 49.3%, 124.8 uA and 0.11%
+of drift. At ss_cold the high range has no regulated point at or above 0.6 Vpp: its drive steps
+give a net negative resistance of 76.6, 69.8 and 56.8 ohm at 0.613, 0.649 and 0.681 Vpp against
+R3 of 120 ohm, so the swing would settle near 0.5 Vpp, where the core's large-signal
+transconductance at full current falls to R3. The model's swing at ss_cold ends at 0.52 Vpp. The
+fifth overtone's row caps the core's small-signal level in this mode, so the swing at ss_cold and
+the trap rows at the crossings (below) stand open in signoff/pending.
 
 ### Start-up in the overtone mode
 
@@ -252,20 +275,27 @@ an inductor, from 1 uV at XOUT. The pins' Y parameters are the macro's own, with
 which the deck adds as a part. AMPOK comes from the detector's difference VPK - VREF against the
 amplitude comparator's trip from the OTA run. The run takes 20 steps a cycle, which reads the
 frequency 0.8% low and slows the envelope by about 2.5%, and counts from EN as the fundamental
-model does. The rows are at ss_cold, where the model releases on the overtone after «OVTSTART».
+model does. The rows are at ss_cold, where the model releases on the overtone after 7.66 tau3 (high range) and 7.49 tau3 (low range), at 9.91 and 4.96 MHz.
 
 ### Without the trap
 
 Without the trap an overtone crystal starts on its fundamental. The trap bench prints the real
-part across the pins in the overtone mode with no trap fitted: «UNTRAPPED». The fundamental's
-negative resistance is then about «RATIO» times the overtone's, so the loop settles on the
+part across the pins in the overtone mode with no trap fitted: -2691, -356 and -83 ohm at fs/3, fs and 5 fs/3 in the high range, and -4952, -586 and -210 ohm in the low range (trap at tt). The fundamental's
+negative resistance is then about eight times the overtone's, so the loop settles on the
 fundamental, the qualifier counts its edges, and CLK is released at a third of the frequency with
 READY high. Nothing in the macro checks the frequency, so the integrator must check CLK against the
 radio's reference once after assembly.
 
 ### Transistor start
 
-«BOOT OVERTONE»
+`make boot_overtone` starts the whole circuit in the overtone mode, high range, at tt, from EN
+with the crystal's overtone arm seeded at 300 V on C3 (38 uA, under a tenth of the regulated
+motional current of about 0.65 mA) and the trap nominal. It ran once, on the circuits before the
+amplitude comparator and the estimated wire loads of xo_servo and xo_capbank (`signoff sim
+records/records.toml boot_overtone --corner tt`, about an hour of one thread). AMPOK rose once,
+CLK was released 2.527 ms after EN (1.20 tau3) at 0.697 Vpp on XOUT, and the swing settled at
+0.700 Vpp with 0.39% of drift over the last 500 cycles. CLK ran at 9.986 MHz, on the overtone
+(steps of T/50 read it about 0.1% low), and XIN's lowest level after release was 0.47 V.
 
 ## Results
 
@@ -281,66 +311,88 @@ table holds the worst of each.
 <!-- begin results: generated by scripts/results.py from build/signoff/*/spec/values.csv -->
 | Row | Run | View | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| agree_hi | model | model | at most 10 | % | 5.168 | 4.384 | 4.437 |
-| agree_lo | model | model | at most 10 | % | 4.833 | 4.452 | 3.378 |
-| ampok_start | wake | transistors | at most 0.1 | V | 4.038e-05 | 4.113e-05 | 5.554e-05 |
-| boot_hi | boot | transistors | 0.6 to 1.2 | Vpp | 0.89 |  |  |
-| clk_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1067 | 1120 | 1057 |
-| clk_quiet_wake | wake | transistors | at most 0.1 | V | 0.0003672 | 0.0003548 | 0.0003375 |
-| core_headroom_hi | steady | transistors | at least 0.15 | V | 0.2367 | 0.1955 | 0.2847 |
-| core_headroom_lo | steady | transistors | at least 0.15 | V | 0.2553 | 0.219 | 0.1896 |
+| agree_hi | model | model | at most 10 | % | 5.299 | 4.342 | 4.763 |
+| agree_lo | model | model | at most 10 | % | 4.909 | 4.452 | 3.582 |
+| ampok_start | wake | transistors | at most 0.1 | V | 4.245e-05 | 3.963e-05 | 3.947e-05 |
+| boot_hi | boot | transistors | 0.6 to 1.2 | Vpp | 0.8866 |  |  |
+| clk_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1071 | 1127 | 1061 |
+| clk_quiet_wake | wake | transistors | at most 0.1 | V | 6.182e-05 | 0.000121 | 0.0001972 |
+| core_headroom_hi | steady | transistors | at least 0.15 | V | 0.2328 | 0.2019 | 0.2904 |
+| core_headroom_lo | steady | transistors | at least 0.15 | V | 0.255 | 0.2166 | 0.2513 |
 | detector_coupling | peak_transfer | transistors | 0.5 to 1 | MHz | 0.7029 | 0.5798 | 0.8726 |
 | detector_pole | peak_transfer | transistors | at least 70 | kHz | 106.5 | 114 | 103.2 |
 | detector_setpoint | peak_transfer | transistors | 0.6 to 1.2 | Vpp | 0.878 | 0.8929 | 0.8574 |
-| duty_hi | duty | transistors | 45 to 55 | % | 48.68 to 50.33 | 48.64 to 50.3 | 48.73 to 50.39 |
-| duty_lo | duty | transistors | 45 to 55 | % | 48.95 to 50.48 | 49.06 to 50.66 | 48.96 to 50.56 |
+| duty_hi | duty | transistors | 45 to 55 | % | 48.74 to 50.41 | 48.7 to 50.29 | 48.69 to 50.4 |
+| duty_lo | duty | transistors | 45 to 55 | % | 48.98 to 50.53 | 49.19 to 50.67 | 48.93 to 50.5 |
 | flow_hold_fast | flow | logic | at least 0 | ns | 0.2059 |  |  |
 | flow_hold_slow | flow | logic | at least 0 | ns | 0.6915 |  |  |
 | flow_route | flow | logic | at most 0 |  | 0 |  |  |
 | flow_setup_fast | flow | logic | at least 0 | ns | 24.82 |  |  |
 | flow_setup_slow | flow | logic | at least 0 | ns | 24.28 |  |  |
-| hold_hi | steady | transistors | -1 to 1 | % | 0.6507 | 0.7394 | 0.599 |
-| hold_lo | steady | transistors | -1 to 1 | % | 0.1427 | 0.1657 | 0.2251 |
-| idd_hi | steady | transistors | at most 500 | uA | 63.67 |  |  |
-| ipd | pdown | transistors | at most 200 | nA |  |  | 10.84 |
-| loop_crossover_hi | steady | transistors | at most 7 | kHz | 4.31 | 3.328 | 3.55 |
-| loop_crossover_lo | steady | transistors | at most 7 | kHz | 1.603 | 1.152 | 1.394 |
-| loop_gain_hi | steady | transistors | 10 to 30 |  | 19.05 | 14.71 | 15.69 |
-| loop_gain_lo | steady | transistors | 10 to 30 |  | 21.25 | 15.28 | 18.48 |
-| loop_hi | model | model | at least 60 | deg | 94.22 | 95.55 | 93.53 |
-| loop_lo | model | model | at least 60 | deg | 95.69 | 96.91 | 95.08 |
-| main_hi | steady | transistors | 0 to 2250 | ppm | 734.8 | 674.8 | 759.4 |
-| main_lo | steady | transistors | 0 to 1714 | ppm | 386.5 | 366.6 | 431.2 |
+| hold_hi | steady | transistors | -1 to 1 | % | 0.693 | 0.7607 | 0.6049 |
+| hold_lo | steady | transistors | -1 to 1 | % | 0.1335 | 0.207 | 0.1428 |
+| idd_hi | steady | transistors | at most 500 | uA | 68.97 |  |  |
+| ipd | pdown | transistors | at most 200 | nA |  |  | 11 |
+| loop_crossover_hi | steady | transistors | at most 7 | kHz | 4.235 | 3.153 | 3.482 |
+| loop_crossover_lo | steady | transistors | at most 7 | kHz | 1.546 | 1.075 | 1.356 |
+| loop_gain_hi | steady | transistors | 10 to 30 |  | 18.72 | 13.94 | 15.39 |
+| loop_gain_lo | steady | transistors | 10 to 30 |  | 20.49 | 14.25 | 17.98 |
+| loop_hi | model | model | at least 60 | deg | 94.54 | 95.95 | 93.83 |
+| loop_lo | model | model | at least 60 | deg | 95.83 | 97.08 | 95.23 |
+| main_hi | steady | transistors | 0 to 2250 | ppm | 717.9 | 690.6 | 770.8 |
+| main_lo | steady | transistors | 0 to 1714 | ppm | 396.9 | 369.2 | 445.4 |
 | ota_headroom_regulated | ota_headroom | transistors | at least 0 | mV | 155.6 | 186.4 | 128.4 |
 | ota_headroom_top | ota_headroom | transistors | at least 0 | mV | 270.2 | 297.7 | 247.4 |
-| ota_pole | ota_headroom | transistors | at least 42 | kHz | 107.6 | 95.03 | 127.9 |
-| overtone_hi | rneg | transistors | at least -360 | ohm | -69.14 | -63.13 | -74.89 |
-| overtone_lo | rneg | transistors | at least -720 | ohm | -149.4 | -132.5 | -165.7 |
-| pnoise_hi | noise | transistors | at most -135, stretch | dBc/Hz | -154.7 | -154.7 | -154.4 |
-| pushing_hi | push | transistors | printed, stretch | ppm | 0.3682 | -0.6032 | -0.9847 |
-| pushing_lo | push | transistors | printed, stretch | ppm | -0.9306 | -2.445 | 1.332 |
+| ota_pole | ota_headroom | transistors | at least 42 | kHz | 106.9 | 94.43 | 126.9 |
+| overtone_hi | rneg | transistors | at least -360 | ohm | -66.68 | -60.62 | -72.17 |
+| overtone_lo | rneg | transistors | at least -720 | ohm | -147.4 | -130.6 | -163.4 |
+| pnoise_hi | noise | transistors | at most -135, stretch | dBc/Hz | -154.8 | -154.8 | -154.5 |
+| pushing_hi | push | transistors | printed, stretch | ppm | -0.5035 | 0.5506 | 1.369 |
+| pushing_lo | push | transistors | printed, stretch | ppm | 0.08865 | -0.3299 | 6.133 |
 | qual_bench | qual | logic | at most 0 |  | 0 |  |  |
 | qual_reset | qual | logic | at most 0 |  | 0 |  |  |
 | ready_quiet_pdown | pdown | transistors | at most 0.1 | V | 5.511e-09 | 4.38e-09 | 3.516e-07 |
-| ready_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1066 | 1120 | 1056 |
-| ready_quiet_wake | wake | transistors | at most 0.1 | V | 5.09e-07 | 2.431e-07 | 6.988e-07 |
+| ready_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1070 | 1127 | 1060 |
+| ready_quiet_wake | wake | transistors | at most 0.1 | V | 8.004e-07 | 4.98e-07 | 7.465e-07 |
 | release_on_ramp | qual_power | transistors | at most 0 |  | 0 | 0 | 0 |
-| release_swing | boot | transistors | at least 0.6 | Vpp | 0.8602 |  |  |
-| rneg_hi | rneg | transistors | at least 160 | ohm | 568.9 | 530.2 | 601 |
-| rneg_lo | rneg | transistors | at least 320 | ohm | 1273 | 1149 | 1382 |
-| rstn_after_pulse | enpulse | transistors | at least 2 | us | 3.411 | 4.195 | 2.64 |
-| servo | dcloop | transistors | at least 60 | deg | 74.69 | 67 | 82.08 |
-| servo_crossover | dcloop | transistors | at least 35 | kHz | 56.12 | 60.54 | 52.44 |
-| setpoint_match | setpoint | transistors | 0.6 to 1.2 | Vpp | 0.8321 to 0.9343 | 0.8232 to 0.9451 | 0.8246 to 0.9134 |
-| setpoint_spread | setpoint | transistors | at most 0.04 (sigma/mean) |  | 0.02858 | 0.03344 | 0.02597 |
+| release_swing | boot | transistors | at least 0.6 | Vpp | 0.8572 |  |  |
+| rneg_hi | rneg | transistors | at least 160 | ohm | 561.4 | 522.7 | 593.2 |
+| rneg_lo | rneg | transistors | at least 320 | ohm | 1261 | 1139 | 1368 |
+| rstn_after_pulse | enpulse | transistors | at least 2 | us | 3.422 | 4.238 | 2.647 |
+| servo | dcloop | transistors | at least 60 | deg | 73.51 | 65.67 | 81.08 |
+| servo_crossover | dcloop | transistors | at least 35 | kHz | 56.11 | 60.52 | 52.4 |
+| setpoint_match | setpoint | transistors | 0.6 to 1.2 | Vpp | 0.8308 to 0.9357 | 0.8241 to 0.945 | 0.8239 to 0.9127 |
+| setpoint_spread | setpoint | transistors | at most 0.04 (sigma/mean) |  | 0.02869 | 0.03344 | 0.02602 |
 | squarer_bias | duty | transistors | -10 to 10 (3sigma) | mV | -6.38 to 5.479 | -6.684 to 5.716 | -6.193 to 5.339 |
-| startup_hi | model | model | at most 10 | tau |  | 2.17 |  |
-| startup_lo | model | model | at most 10 | tau |  | 1.985 |  |
-| swing_hi | steady | transistors | 0.6 to 1.2 | Vpp | 0.8932 | 0.8467 | 0.915 |
-| swing_lo | steady | transistors | 0.6 to 1.2 | Vpp | 0.9036 | 0.8558 | 0.9308 |
-| vctl_start | wake | transistors | at most 0.2 | V | 0.07757 | 0.05269 | 0.1798 |
-| wake | wake | transistors | at most 100 | us | 37.92 | 23.23 | 38.46 |
-| xin_floor | boot | transistors | at least 0 | V | 0.3897 |  |  |
+| startup_hi | model | model | at most 10 | tau |  | 2.311 |  |
+| startup_lo | model | model | at most 10 | tau |  | 2.033 |  |
+| swing_hi | steady | transistors | 0.6 to 1.2 | Vpp | 0.8885 | 0.8418 | 0.9115 |
+| swing_lo | steady | transistors | 0.6 to 1.2 | Vpp | 0.9018 | 0.8542 | 0.9291 |
+| trap_clk_hi | steady_ovt_hi | transistors | 0 to 250 | ppm | 106.6 |  |  |
+| trap_clk_lo | steady_ovt_lo | transistors | 0 to 190 | ppm | 48.23 |  |  |
+| trap_duty_hi | steady_ovt_hi | transistors | 45 to 55 | % | 49.21 |  |  |
+| trap_duty_lo | steady_ovt_lo | transistors | 45 to 55 | % | 49.46 |  |  |
+| trap_fifth_hi | trap | transistors | at least -166.7 | ohm | -123.3 | -109.7 | -142.8 |
+| trap_fifth_lo | trap | transistors | at least -333.3 | ohm | -276.4 | -233.2 | -324 |
+| trap_fundamental_hi | trap | transistors | at least 0 | ohm | 914.7 | 918 | 895.5 |
+| trap_fundamental_lo | trap | transistors | at least 0 | ohm | 604.4 | 582.9 | 619.8 |
+| trap_hold_hi | steady_ovt_hi | transistors | -1 to 1 | % | 0.1405 |  |  |
+| trap_hold_lo | steady_ovt_lo | transistors | -1 to 1 | % | 0.1161 |  |  |
+| trap_idd_hi | steady_ovt_hi | transistors | at most 500 | uA | 135.1 |  |  |
+| trap_overtone_hi | trap | transistors | at least 480 | ohm | 566.2 | 531.7 | 510.4 |
+| trap_overtone_lo | trap | transistors | at least 960 | ohm | 1184 | 971.6 | 1004 |
+| trap_ring_hi | trapring | transistors | at most 0.5 |  | 0.000308 | 0.0007389 | 0.0001206 |
+| trap_ring_lo | trapring | transistors | at most 0.5 |  | 0.01857 | 0.02956 | 0.0088 |
+| trap_servo | dcloop | transistors | at least 60 | deg | 72.96 | 68.05 | 79.26 |
+| trap_servo_crossover | dcloop | transistors | at least 35 | kHz | 47.72 | 50.51 | 44.28 |
+| trap_startup_hi | model_overtone | model | at most 10 | tau |  | 7.657 |  |
+| trap_startup_lo | model_overtone | model | at most 10 | tau |  | 7.49 |  |
+| trap_swing_hi | steady_ovt_hi | transistors | 0.6 to 1.2 | Vpp | 0.7319 |  |  |
+| trap_swing_lo | steady_ovt_lo | transistors | 0.6 to 1.2 | Vpp | 0.7918 |  |  |
+| trap_wake | wake | transistors | at most 100 | us | 30.25 | 37.38 | 32.68 |
+| vctl_start | wake | transistors | at most 0.2 | V | 0.07757 | 0.05306 | 0.1806 |
+| wake | wake | transistors | at most 100 | us | 38.74 | 20.75 | 38.46 |
+| xin_floor | boot | transistors | at least 0 | V | 0.388 |  |  |
 | xo_core: core_gm_hi | core_gm | extracted | at least 0.4 | mS | 1.621 | 1.697 | 1.545 |
 | xo_peak: detector_setpoint | peak_transfer | extracted | 0.6 to 1.2 | Vpp | 0.878 | 0.8929 | 0.8574 |
 <!-- end results -->
@@ -350,18 +402,18 @@ table holds the worst of each.
 ![Negative resistance against swing with the loop closed, from the steady drive steps](rneg_swing.png)
 
 Boot at tt (boot bench in the `.ci/run`, xo_core and xo_peak extracted, high range, crystal seeded
-at 55 V on C1, under a tenth of the regulated swing) releases CLK 278 us after EN with XOUT at
-0.860 Vpp, and settles at 0.890 Vpp. AMPOK rose once, and CLK was released only once XOUT had
-reached 0.860 Vpp. XIN's lowest level after release is 0.39 V. The last tenth of the swing settles with a time constant of about 50 us, the motional
-time constant over one plus the loop gain.
+at 55 V on C1, under a tenth of the regulated swing) releases CLK 281 us after EN with XOUT at
+0.857 Vpp, and settles at 0.887 Vpp with 0.57% of drift over its last 500 cycles, where the run
+stops at 410 us. AMPOK rose once, and CLK was released only once XOUT had reached 0.857 Vpp. XIN's
+lowest level after release is 0.39 V. The last tenth of the swing settles with a time constant of
+about 50 us, the motional time constant over one plus the loop gain.
 
-The amplitude loop's gain, read from the steady drive steps on either side of R1, is 14.7 to 19.1
-in the high range and 15.3 to 21.2 in the low range over the three corners. Its crossover is at
-most 4.31 kHz, against detector and OTA poles of at least 95 kHz and a servo crossover of at least
-52 kHz. The core's headroom on the drive steps is at least 0.190 V (ff_hot, low range, on the
-highest step at 1.02 Vpp) and 0.195 V at ss_cold.
+The amplitude loop's gain, read from the steady drive steps on either side of R1, is 13.9 to 18.7
+in the high range and 14.3 to 20.5 in the low range over the three corners. Its crossover is at
+most 4.24 kHz, against detector and OTA poles of at least 94 kHz and a servo crossover of at least
+52 kHz. The core's headroom on the drive steps is at least 0.202 V (ss_cold, high range).
 
-While RSTN is low after EN, VCTL stays within 53 to 180 mV of VDD over the corners (wake). The
+While RSTN is low after EN, VCTL stays within 53 to 181 mV of VDD over the corners (wake). The
 core's own bench puts its 98% full-current point 81, 222 and 345 mV below VDD at ss_cold, tt and
 ff_hot (core_gm in signoff/xo_core.toml, extracted), so the core starts at full current.
 
@@ -372,7 +424,7 @@ is an estimate from .noise. The noise bench holds VCTL where the core draws its 
 removes the motional arm, and takes the noise density at XOUT at fs and at 10 kHz. Leeson's
 formula, L(fm) = 10 log10[Sv(f0) / A^2 (1 + (f0 / (2 QL fm))^2) (1 + fc / fm)], with A = 0.43 V,
 the loaded Q from the pins' loss (17,300 to 18,100) and the flicker term from the 1/f share of the
-noise at XOUT at 10 kHz, gives -154.4 to -154.7 dBc/Hz over the three corners (noise bench,
+noise at XOUT at 10 kHz, gives -154.5 to -154.8 dBc/Hz over the three corners (noise bench,
 schematic with xo_core and xo_peak extracted). Most of the noise at XOUT at fs comes from the core's
 current-control mirrors, which the 15 PMOS sources multiply. The estimate depends on how the
 flicker term is taken: counting all of XOUT's noise current at 10 kHz against that at fs as
@@ -380,18 +432,21 @@ upconverted gives about -122 dBc/Hz at tt, which would miss the -135 dBc/Hz of t
 
 The push bench runs the whole circuit, seeded from one state run at 1.8 V, at 1.62, 1.8 and
 1.98 V with equal steps and cycle counts, and times XIN's fundamental while checking that CLK
-gives one pulse a cycle. Pushing from 1.62 to 1.98 V is -1.0 to +0.4 ppm in the high range and
--2.4 to +1.3 ppm in the low range over the three corners (push bench in the `.ci/run`, xo_core and
-xo_peak extracted, the other blocks from their schematics). The short runs leave the crystal's
-envelope unsettled, so these figures resolve pushing to about 3 ppm.
+gives one pulse a cycle. Pushing from 1.62 to 1.98 V is -0.5 to +1.4 ppm in the high range and
+-0.3 to +6.1 ppm in the low range over the three corners (push bench in the `.ci/run` on commit
+3f5688d, xo_core and xo_peak extracted, the other blocks from their schematics). The short runs
+leave the crystal's envelope unsettled, so these figures resolve pushing to a few ppm, and the
+low range's 6.1 ppm at ff_hot sits at that resolution's edge.
 
 ### Mismatch
 
+From the `.ci/run` on commit 3f5688d, with the estimated wire loads of every schematic block.
+
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| CLK duty, 10 MHz, 30 samples | 48.68 to 50.33% | 48.64 to 50.30% | 48.73 to 50.39% | duty |
+| CLK duty, 10 MHz, 30 samples | 48.74 to 50.41% | 48.70 to 50.29% | 48.69 to 50.40% | duty |
 | First inverter's trip point against the replica's, mean and 3 sigma | -6.4 to 5.5 mV | -6.7 to 5.7 mV | -6.2 to 5.3 mV | duty |
-| Swing that puts VCTL at 0.75 V, 30 samples | 0.832 to 0.934 Vpp | 0.823 to 0.945 Vpp | 0.825 to 0.913 Vpp | setpoint |
+| Swing that puts VCTL at 0.75 V, 30 samples | 0.831 to 0.936 Vpp | 0.824 to 0.945 Vpp | 0.824 to 0.913 Vpp | setpoint |
 | Its spread, sigma over mean | 2.9% | 3.3% | 2.6% | setpoint |
 
 The setpoint's spread gathers the setpoint drop (an NB-unit current through a poly resistor chain),
@@ -443,18 +498,37 @@ its build. Figures are from the `signoff run` in `.ci/run`.
 | short_enable_buffer.patch | enable buffer PMOS at the minimum length | ipd | listed miss in signoff/pending, 157.4 nA under the 200 nA limit |
 | ota_inputs_swapped.patch | the OTA's inputs swapped | startup_hi (model) | caught, no release within 12 tau at ss_cold |
 | follower_body_substrate.patch | xo_peak's deep n-well drawn one p-well short | LVS of xo_peak | caught, VPK shorted to VSS |
-| overtone_xin_return.patch | the bypass switch of XIN's second plate driven by OVTH instead of OVTL | trap_overtone_hi | «FAULT» |
+| overtone_xin_return.patch | the bypass switch of XIN's second plate driven by OVTH instead of OVTL | trap_overtone_hi | caught, 444.8 ohm at ss_cold |
 | ampok_sync_bypass.patch | AMPOK synchroniser's first stage bypassed | qual_bench | caught, 7 failures |
 
 ### Run times
 
-In the `.ci/run` on 8 cores, boot took 22 minutes at tt, the longest single run, enpulse 17
-minutes a corner, steady 10.5 minutes a corner and model 3.8 minutes a corner, with the other
-benches beside them. The whole run took 24 min 55 s of wall time and 120 CPU-minutes. Two later
-runs of the same benches from fresh clones took 23 min 23 s and 27 min 36 s of wall time (116 and
-137 CPU-minutes) on the same machine, so boot, the critical path, leaves about 2.5 minutes of the
-30-minute aim in the slower case. Alone,
-`signoff sim` of boot used 17.3 CPU-minutes at tt, steady 10 CPU-minutes at ss_cold and model
-3.4 CPU-minutes at ff_hot. The command benches run their two ranges one after the other, so each
-holds one of the cores that signoff counts. steady and boot are allowed 60 minutes, wake,
-enpulse, model and flow 20, and push 15.
+The clean clone's `.ci/run` on commit 3f5688d, on 8 cores with the boot_overtone record running
+beside it for its first 25 minutes, took 40 min 49 s of wall time and 187 CPU-minutes. That is
+over the aim of 30 minutes and 150 CPU-minutes. Each bench's minutes at each corner, from the
+first to the last file of its run folder, with every core busy:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| steady | 19.7 | 19.5 | 19.5 |
+| steady_ovt_hi | 13.0 | | |
+| boot | 11.9 | | |
+| model | 6.1 | 5.8 | 5.8 |
+| dcloop | 3.2 | 6.6 | 2.9 |
+| steady_ovt_lo | 5.9 | | |
+| push | 4.7 | 5.2 | 4.7 |
+| model_overtone | | 3.6 | |
+| trap | 0.7 | 2.9 | 0.8 |
+| enpulse | 2.0 | 2.3 | 2.1 |
+| wake | 1.9 | 1.8 | 1.8 |
+| trapring | 0.9 | 1.4 | 0.9 |
+| qual_power | 1.1 | 1.2 | 1.7 |
+| noise | 0.8 | 1.5 | 0.6 |
+
+The planted faults took 5 minutes after the benches. steady_ovt_hi started about 20 minutes in,
+after the benches of the locked rows, and set the wall time, so its rows now come first among the
+project rows. boot and enpulse took a third of their earlier time once they kept ngspice's trtol
+at 7 with the qualifier's bridges (see the design failures), and both stop once their figures can
+be read. The CPU time is still over its aim: steady's three corners take about 59 minutes with
+every core busy, and the overtone mode added about 40. The command benches run their ranges one
+after the other, so each holds one of the cores that signoff counts.
