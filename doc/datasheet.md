@@ -525,7 +525,9 @@ first to the last file of its run folder, with every core busy:
 | qual_power | 1.1 | 1.2 | 1.7 |
 | noise | 0.8 | 1.5 | 0.6 |
 
-The planted faults took 5 minutes after the benches. steady_ovt_hi started about 20 minutes in,
+A second clean clone's `.ci/run`, on commit df58349 with the same circuits and benches and nothing
+else running, took 32 min 4 s of wall time and 181 CPU-minutes, with every row met as before.
+The planted faults took 3 to 5 minutes after the benches. steady_ovt_hi started about 20 minutes in,
 after the benches of the locked rows, and set the wall time, so its rows now come first among the
 project rows. boot and enpulse took a third of their earlier time once they kept ngspice's trtol
 at 7 with the qualifier's bridges (see the design failures), and both stop once their figures can
