@@ -311,17 +311,24 @@ def qualifier_current(env):
     return {key: 1e-6 * figures[f"qualifier_{key}_ua"] for key in CRYSTALS}
 
 
+def add_qualifier(keys, outcomes, qualifier):
+    """Each range's supply current with the qualifier's VDDQ current added, and both parts printed.
+
+    The seeded run holds RELEASE from the bench, so the qualifier's current is added here. A key of
+    the overtone mode takes the current of its range's frequency.
+    """
+    for key, (results, notes) in zip(keys, outcomes):
+        share = qualifier[key.removeprefix("ovt_")]
+        results[f"idd_analog_{key}_ua"] = results[f"idd_{key}_ua"]
+        results[f"idd_qualifier_{key}_ua"] = 1e6 * share
+        results[f"idd_{key}_ua"] += 1e6 * share
+
+
 def main():
     env = signoff_environment()
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
     outcomes = [run_range(env, key, DRIVE_CENTRE[key], SETTLE_CYCLES[key]) for key in CRYSTALS]
-
-    # The seeded run holds RELEASE from the bench, so the qualifier's VDDQ current is added here.
-    qualifier = qualifier_current(env)
-    for key, (results, notes) in zip(CRYSTALS, outcomes):
-        results[f"idd_analog_{key}_ua"] = results[f"idd_{key}_ua"]
-        results[f"idd_qualifier_{key}_ua"] = 1e6 * qualifier[key]
-        results[f"idd_{key}_ua"] += 1e6 * qualifier[key]
+    add_qualifier(list(CRYSTALS), outcomes, qualifier_current(env))
     report(outcomes)
 
 

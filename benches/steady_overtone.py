@@ -62,14 +62,7 @@ def main():
         raise MeasurementError(f"no overtone crystal for {', '.join(unknown)}")
     # Each range is a run of its own, one after the other.
     outcomes = [run_range(env, key) for key in keys]
-
-    # The seeded run holds RELEASE from the bench, so the qualifier's VDDQ current is added here.
-    qualifier = steady.qualifier_current(env)
-    for key, (results, notes) in zip(keys, outcomes):
-        share = qualifier[key.removeprefix("ovt_")]
-        results[f"idd_analog_{key}_ua"] = results[f"idd_{key}_ua"]
-        results[f"idd_qualifier_{key}_ua"] = 1e6 * share
-        results[f"idd_{key}_ua"] += 1e6 * share
+    steady.add_qualifier(keys, outcomes, steady.qualifier_current(env))
     report(outcomes)
 
 

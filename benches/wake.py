@@ -91,20 +91,14 @@ def main():
     records = {key: run_range(env, key, crystal) for key, crystal in CRYSTALS.items()}
     overtone = {key: run_range(env, key, crystal) for key, crystal in OVERTONE_CRYSTALS.items()}
 
-    worst, sag, ampok_high, early = measure(records, vdd)
-    print(f"settle_us = {1e6 * worst:.4g}")
-    print(f"vctl_sag_v = {sag:.4g}")
-    print(f"ampok_start_v = {ampok_high:.4g}")
-    for name, value in early.items():
-        print(f"{name}_wake_v = {value:.4g}")
-
-    # overtone mode with the trap
-    worst, sag, ampok_high, early = measure(overtone, vdd)
-    print(f"settle_ovt_us = {1e6 * worst:.4g}")
-    print(f"vctl_sag_ovt_v = {sag:.4g}")
-    print(f"ampok_start_ovt_v = {ampok_high:.4g}")
-    for name, value in early.items():
-        print(f"{name}_wake_ovt_v = {value:.4g}")
+    # fundamental mode, then the overtone mode with the trap
+    for mode, suffix in ((records, ""), (overtone, "_ovt")):
+        worst, sag, ampok_high, early = measure(mode, vdd)
+        print(f"settle{suffix}_us = {1e6 * worst:.4g}")
+        print(f"vctl_sag{suffix}_v = {sag:.4g}")
+        print(f"ampok_start{suffix}_v = {ampok_high:.4g}")
+        for name, value in early.items():
+            print(f"{name}_wake{suffix}_v = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from steady import crystal_for, retry_window  # noqa: E402
+from steady import add_qualifier, crystal_for, retry_window  # noqa: E402
 from xomeasure import MeasurementError  # noqa: E402
 
 
@@ -40,3 +40,16 @@ def test_crystal_for_each_range_key():
     assert crystal_for("ovt_lo")["overtone"] and crystal_for("ovt_lo")["r1"] == 240.0
     with pytest.raises(MeasurementError):
         crystal_for("ovt_mid")
+
+
+def test_qualifier_current_goes_to_its_own_range():
+    outcomes = [({"idd_ovt_lo_ua": 60.0}, []), ({"idd_hi_ua": 65.0}, [])]
+    add_qualifier(["ovt_lo", "hi"], outcomes, {"hi": 2.4e-6, "lo": 1.2e-6})
+    assert outcomes[0][0]["idd_ovt_lo_ua"] == pytest.approx(61.2)
+    assert outcomes[1][0]["idd_hi_ua"] == pytest.approx(67.4)
+    assert outcomes[1][0]["idd_analog_hi_ua"] == pytest.approx(65.0)
+
+
+def test_qualifier_current_missing_range_fails():
+    with pytest.raises(KeyError):
+        add_qualifier(["lo"], [({"idd_lo_ua": 50.0}, [])], {"hi": 2.4e-6})
