@@ -202,9 +202,10 @@ The values follow from four relations, with C1 and C2 the capacitances from XIN 
 DC block.
 
 1. The trap resonates with XOUT at f_t = 1 / (2 pi sqrt(L C_X)), with C_X = C2 + C0' C1 / (C0' + C1)
-   and Cb much larger than C_X. It sits at about 0.75 fs in the high range and 0.83 fs in the low
-   range. The trapring bench reads the ring of the trap and the pins at 7.71 MHz (high range) and 4.44 MHz (low range), the trap at -10%, after a kick
-   (trapring at tt).
+   and Cb much larger than C_X. Estimated from the pins' capacitances at tt, it sits at about
+   0.75 fs in the high range and 0.83 fs in the low range. The trapring bench reads the ring of
+   the trap and the pins after a kick at 7.71 MHz (high range) and 4.44 MHz (low range), with the
+   trap at -10% (trapring at tt, in the `.ci/run` on commit 3f5688d).
 2. At the overtone the trap leaves C2eff = C2 - 1 / (w^2 L - 1 / Cb) on XOUT, and the core's
    negative resistance is about gm C1 C2eff / (w^2 (C1 C2eff + C0' (C1 + C2eff))^2). C2eff is
    small at the overtone and larger at the fifth, which favours the overtone.
@@ -477,8 +478,9 @@ cap high), because the drop is a current from the fixed IREF through a poly resi
 ### EN falling while oscillating
 
 `make enfall` runs the whole circuit at its regulated swing with RELEASE held high and drops EN.
-These figures are from that run on these circuits (`signoff sim records/records.toml enfall`),
-with xo_core and xo_peak extracted and the other blocks from their schematics.
+These figures are from that run (`signoff sim records/records.toml enfall`) on the circuits before
+the overtone mode and the estimated wire loads, with xo_core and xo_peak extracted and the other
+blocks from their schematics. It has not been rerun since.
 
 | Corner | Range | Swing before EN falls | Lowest XIN | Lowest XOUT | CLK 50 ns after EN falls |
 |---|---|---|---|---|---|
