@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from xomeasure import MeasurementError, crossings, fundamental, interpolate_where, read_wrdata  # noqa: E402
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
 from xomeasure.waveform import settle_time  # noqa: E402
-from xodeck import CRYSTALS, common, crystal_static, motional_arm, report, series_fs, supplies, trap  # noqa: E402
+from xodeck import (  # noqa: E402
+    CRYSTALS, TRANSIENT_OPTIONS, common, crystal_static, motional_arm, report, series_fs, supplies, trap,
+)
 import steady  # noqa: E402
 from steady import crystal_for  # noqa: E402
 
@@ -52,9 +54,13 @@ GATE_FLAT = 20e-6
 DETECTOR_AMPS = [0.30, 0.36, 0.42, 0.48, 0.54]
 DETECTOR_STEPS = 50
 
-# transistor drive steps around the model's regulated motional current
+# transistor drive steps around the model's regulated motional current, each a ramp and a length
+# in cycles
+# The first step ramps from rest. A step's swing is within 0.2% of its settled value 100 cycles
+# after a ramp of 5%, although its negative resistance still moves with the servo's PI tail, so
+# these steps are shorter than steady's.
 DRIVE_SHARES = [0.95, 1.0, 1.05]
-DRIVE_CYCLES = {"hi": 250, "lo": 170}
+DRIVE_SCHEDULE = {"hi": [(150, 250), (20, 120), (20, 120)], "lo": [(100, 170), (20, 80), (20, 80)]}
 
 # amplitude loop frequencies for the linearisation, Hz
 LOOP_FREQUENCIES = np.logspace(1, 6, 501)
@@ -237,7 +243,8 @@ echo "vref{k} = $&ref{k}"
 """)
     runs = "".join(runs)
     step_amp = DETECTOR_AMPS[2]
-    return block_header(env, crystal, "detector and OTA") + f"""
+    return block_header(env, crystal, "detector and OTA") + f"""{TRANSIENT_OPTIONS}
+
 * XOUT drive through 1 kohm; VSTEP lowers the amplitude for the release run
 VX XS XM SIN({middle:.4f} 0.3 {fs:.9g})
 VSTEP XM 0 SIN(0 0 {fs:.9g} 8e-6)
@@ -352,7 +359,8 @@ def squarer_deck(env, key):
     vdd = float(env["SIGNOFF_VDD"])
     fs = series_fs(crystal)
     ramp, top = 20e-6, 0.05
-    return block_header(env, crystal, "squarer threshold") + f"""
+    return block_header(env, crystal, "squarer threshold") + f"""{TRANSIENT_OPTIONS}
+
 * XIN through 1 kohm, amplitude from 0 to {top} V over {ramp * 1e6:.0f} us after 5 us at rest
 BX XS 0 V = {0.47 * vdd:.4f} + {top} * max(time - 5u, 0) / {ramp:.6g} * sin({2 * math.pi * fs:.9g} * time)
 RX XS XIN 1k
@@ -511,7 +519,7 @@ def delay_deck(env, key):
     enable = f"pwl(0 0 {EN_STEP} 0 {EN_STEP + 5e-9:.9g} {vdd})"
     # The motional arms carry no DC, so they are left out, or the EN step would start the crystal.
     board = trap(crystal) if crystal.get("overtone") else ""
-    return common(env, crystal, "start delay from EN", enable, overtone=False) + board + f"""
+    return common(env, crystal, "start delay from EN", enable, overtone=False) + board + f"""{TRANSIENT_OPTIONS}
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 RREL RELEASE 0 100k
 RRDY RDYQ 0 100k
@@ -712,11 +720,11 @@ def model_bias(core, vctl):
 def transistor_swing(env, folder, key, motional_amp):
     """Regulated swing of the transistors from three drive steps around the model's motional current."""
     crystal = crystal_for(key)
-    cycles = DRIVE_CYCLES[key]
+    schedule = DRIVE_SCHEDULE[key]
     amps = [share * motional_amp for share in DRIVE_SHARES]
-    deck = steady.drive_deck(env, key, amps, cycles, "drive", steady.DRIVE_STEPS)
+    deck = steady.drive_deck(env, key, amps, schedule, "drive", steady.DRIVE_STEPS)
     figures = run_deck(deck, folder, f"drive_{key}")
-    steps = steady.measure_drive(folder, key, amps, cycles, "drive", figures)
+    steps = steady.measure_drive(folder, key, amps, schedule, "drive", figures)
     notes = [f"drive {key} {k}: {step['amp'] * 1e3:.3f} mA, swing {step['swing']:.4f} Vpp, "
              f"rneg {step['rneg']:.1f} ohm" for k, step in enumerate(steps)]
     rneg = [step["rneg"] for step in steps]
@@ -725,8 +733,8 @@ def transistor_swing(env, folder, key, motional_amp):
     data = read_wrdata(folder / f"drive_{key}.dat")
     period = 1 / series_fs(crystal)
     doubled = []
-    for k in range(len(amps)):
-        end = (k + 1) * cycles * period - period
+    for end in steady.step_ends(schedule, period):
+        end -= period
         start = end - steady.MEASURE_CYCLES * period
         window = (data["time"] >= start - period) & (data["time"] <= end + period)
         doubled.append(2 * abs(fundamental(data["time"][window], data["v(xout)"][window],
@@ -820,7 +828,8 @@ def run_range(env, key):
     results[f"swing_transistor_{key}_vpp"] = swing
     results[f"fundamental_transistor_{key}_vpp"] = fundamental_swing
     results[f"swing_err_{key}_pct"] = 100 * abs(point["xout_pp"] - swing) / swing
-    results[f"agree_cycles_{key}"] = DRIVE_CYCLES[key]
+    results[f"agree_first_cycles_{key}"] = DRIVE_SCHEDULE[key][0][1]
+    results[f"agree_cycles_{key}"] = DRIVE_SCHEDULE[key][1][1]
 
     run_deck(held_deck(env, key, point["vctl_end"]), folder, f"held_{key}")
     share, gm_held = servo_transfer(folder, key)

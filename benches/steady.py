@@ -19,6 +19,7 @@ from xomeasure import (  # noqa: E402
     frequency,
     fundamental,
     interpolate_where,
+    phase_frequency,
     read_wrdata,
     unwarp_trapezoidal,
 )
@@ -26,6 +27,7 @@ from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
 from xodeck import (  # noqa: E402
     CRYSTALS,
     OVERTONE_CRYSTALS,
+    TRANSIENT_OPTIONS,
     common,
     counting_qualifier,
     motional_arm,
@@ -34,7 +36,7 @@ from xodeck import (  # noqa: E402
     series_fs,
 )
 
-# drive steps around the motional current of the regulated swing, and the cycles each settles for
+# drive steps around the motional current of the regulated swing
 # The centre is the crossing that the drive steps have found at the three corners: 0.66 to 0.70 mA
 # in the high range and 0.40 to 0.43 mA in the low range. A window that misses R1 is followed by one
 # between the nearest steps on either side of it, at most twice. Each run starts from rest, so the
@@ -45,30 +47,52 @@ FINE_TRIES = 3
 FINE_SPACING = 1.07
 NARROW_SHARES = [0.97, 1.0, 1.03]
 
-# share of each drive step over which its amplitude ramps
-RAMP_SHARE = 0.4
+# cycles of each drive step, and of the ramp that opens it
+# The first step ramps from rest and then waits while the servo restores XOUT's mean after the
+# core's class-C bias shift. Each later step moves the drive by a few percent, so it ramps briefly
+# and settles for less. XOUT's mean still lies 40 to 90 mV under its level when a step ends, so
+# the core's headroom reads lower on the drive steps than in the seeded run.
+FIRST_RAMP = {"hi": 150, "lo": 100}
+FIRST_CYCLES = {"hi": 350, "lo": 250}
+STEP_RAMP = 20
+STEP_CYCLES = {"hi": 200, "lo": 150}
 
 # steps a cycle in the drive runs, which measure no frequency
 # The trapezoidal rule keeps the amplitude at any step, so T/50 gives the swings and negative
 # resistances of T/100 within 0.1% at half the cost.
 DRIVE_STEPS = 50
-SETTLE_CYCLES = {"hi": 500, "lo": 350}
 MEASURE_CYCLES = 40
 
-# The seeded run starts at the regulated point with RELEASE held on, settles for 450 cycles, and
-# its hold, CLK frequency and current are judged over the last 500.
-SETTLE_SEEDED_CYCLES = 450
+# The seeded run starts at the regulated point with RELEASE held on, settles, and its hold, CLK
+# frequency and current are judged over the last 500 cycles.
 HOLD_CYCLES = 500
-SEEDED_CYCLES = SETTLE_SEEDED_CYCLES + HOLD_CYCLES
+# Steps of T/50 read the frequency about 1300 ppm low, which the trapezoidal unwarping removes.
+SEEDED_STEPS = 50
+SETTLE_SEEDED_CYCLES = 100
+SEEDED_CYCLES = SETTLE_SEEDED_CYCLES + HOLD_CYCLES + 1
+# XIN's phase over windows of ten cycles, and how far CLK's edge count may lie from it
+PHASE_WINDOW = 10
+CLK_MATCH = 500e-6
 
 # saturation voltage of one core NMOS unit, from a bench copy of the unit at its gate and drain
 # voltages, since the core's own devices are renumbered in an extracted netlist
 VDSAT = "@m.xsense.msky130_fd_pr__nfet_01v8[vdsat]"
 
-# nets that hold the loop and servo state, seeded from their mean over the drive step's last cycles
+# nets that hold the loop and servo state
 STATE_NETS = [
     "xin", "xout", "xdut.vctl", "xdut.vpk", "xdut.vref", "xdut.vgb", "xdut.xcore.g",
     "xdut.xservo.z", "xdut.xservo.f",
+]
+
+# nets of the seed: the loop and servo state, then every node coupled to a pin by a capacitor
+# The drive steps end where the motional current crosses zero, so every net is read at that
+# instant, the pins near their crests. Started from their means instead, the pins would carry the
+# swing as a DC step into each coupling capacitor, which XIN loses only through 1 Mohm into 25 pF.
+SEED_NETS = STATE_NETS + [
+    "xdut.xbank.bi", "xdut.xbank.bo", "xdut.xbank.bl", "xdut.xbank.bk",
+    "xdut.xbank.bt1", "xdut.xbank.bt2", "xdut.xbank.bt3", "xdut.xbank.bt4", "xdut.xbank.bt5",
+    "xdut.xbank.bt6", "xdut.xpeak.gate", "xdut.xpeak.vb", "xdut.xsq.g", "xdut.xservo.ld0",
+    "xdut.xservo.ld1",
 ]
 
 
@@ -80,28 +104,46 @@ def crystal_for(key):
     return crystals[key]
 
 
-def drive_deck(env, key, amps, cycles, tag, steps):
+def drive_schedule(key, count):
+    """Ramp and length in cycles of each of count drive steps, the first one from rest."""
+    base = key.removeprefix("ovt_")
+    return [(FIRST_RAMP[base], FIRST_CYCLES[base])] + [(STEP_RAMP, STEP_CYCLES[base])] * (count - 1)
+
+
+def step_ends(schedule, period):
+    """Time at which each drive step ends, a whole number of cycles from the start."""
+    return [period * sum(cycles for _, cycles in schedule[:k + 1]) for k in range(len(schedule))]
+
+
+def drive_deck(env, key, amps, schedule, tag, steps):
     crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1.0 / fs
-    step = cycles * period
+    ends = step_ends(schedule, period)
     points = ["0", "0"]
-    for k, amp in enumerate(amps):
-        points += [f"{(k + RAMP_SHARE) * step:.9g}", f"{amp:.6g}", f"{(k + 1) * step:.9g}", f"{amp:.6g}"]
+    begin = 0.0
+    for amp, (ramp, _), end in zip(amps, schedule, ends):
+        points += [f"{begin + ramp * period:.9g}", f"{amp:.6g}", f"{end:.9g}", f"{amp:.6g}"]
+        begin = end
+    # every seed net where each step ends, and the pins' means over its last ten cycles
     probes = []
-    for k in range(len(amps)):
-        end = (k + 1) * step
-        for net in STATE_NETS:
-            label = net.replace(".", "_")
-            probes.append(f"meas tran s{k}_{label} avg v({net}) from={end - 10 * period:.9g} to={end:.9g}")
-            probes.append(f'echo "state{k}_{label} = $&s{k}_{label}"')
+    for k, end in enumerate(ends):
+        for net in SEED_NETS:
+            label = f"s{k}_{net.replace('.', '_')}"
+            probes.append(f"meas tran {label} find v({net}) at={end:.9g}")
+            probes.append(f'echo "seed{k}_{net.replace(".", "_")} = $&{label}"')
+        for net in ("xin", "xout"):
+            label = f"m{k}_{net}"
+            probes.append(f"meas tran {label} avg v({net}) from={end - 10 * period:.9g} to={end:.9g}")
+            probes.append(f'echo "mean{k}_{net} = $&{label}"')
     probes = "\n".join(probes)
     saves = " ".join(["v(xin)", "v(xout)", "i(VDD)", "v(clk)", "i(VDRIVE)", VDSAT]
-                     + [f"v({net})" for net in STATE_NETS if net not in ("xin", "xout")])
-    return common(env, crystal, "drive") + f"""
+                     + [f"v({net})" for net in SEED_NETS if net not in ("xin", "xout")])
+    return common(env, crystal, "drive") + f"""{TRANSIENT_OPTIONS}
+
 * motional arm replaced by its current, with 100 Mohm of source resistance
 * Each step ramps over the first part of its time, as an envelope would, so the servo keeps up
-* with the core's class-C bias shift.
+* with the core's class-C bias shift. Every step ends on a zero of the current.
 BDRIVE XOUT DRV I = pwl(time, {', '.join(points)}) * sin({2 * math.pi * fs:.9g} * time)
 VDRIVE DRV XIN 0
 RDRIVE XOUT XIN 100meg
@@ -116,7 +158,7 @@ XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEA
 {released(env)}
 .control
 save {saves}
-tran {period / steps:.6g} {len(amps) * step:.9g} 0 {period / steps:.6g}
+tran {period / steps:.6g} {ends[-1] + period / steps:.9g} 0 {period / steps:.6g}
 {probes}
 wrdata {tag}_{key}.dat v(xin) v(xout) i(VDD) v(clk) i(VDRIVE) {VDSAT}
 .endc
@@ -124,7 +166,7 @@ wrdata {tag}_{key}.dat v(xin) v(xout) i(VDD) v(clk) i(VDRIVE) {VDSAT}
 """
 
 
-def measure_drive(folder, key, amps, cycles, tag, figures):
+def measure_drive(folder, key, amps, schedule, tag, figures):
     crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1.0 / fs
@@ -132,8 +174,7 @@ def measure_drive(folder, key, amps, cycles, tag, figures):
     t = data["time"]
     vin, vout = data["v(xin)"], data["v(xout)"]
     steps = []
-    for k, amp in enumerate(amps):
-        end = (k + 1) * cycles * period
+    for k, (amp, end) in enumerate(zip(amps, step_ends(schedule, period))):
         start = end - MEASURE_CYCLES * period
         window = (t >= start - period) & (t <= end + period)
         tw = t[window]
@@ -150,7 +191,9 @@ def measure_drive(folder, key, amps, cycles, tag, figures):
             "core_margin": (vout[inside] - data[VDSAT.lower()][inside]).min(),
             "idd": -data["i(vdd)"][inside].mean(),
             "duty": duty_cycle(t[inside], data["v(clk)"][inside], float(data["v(clk)"][inside].max()) / 2),
-            "state": {net: figures[f"state{k}_{net.replace('.', '_')}"] for net in STATE_NETS},
+            "seed": {net: figures[f"seed{k}_{net.replace('.', '_')}"] for net in SEED_NETS},
+            "pins": figures[f"mean{k}_xin"] - figures[f"mean{k}_xout"],
+            "xout_mean": figures[f"mean{k}_xout"],
         })
     return steps
 
@@ -172,32 +215,45 @@ def regulated_point(steps, r1):
         if (low["swing"] - swing) * (high["swing"] - swing) <= 0:
             share = (swing - low["swing"]) / (high["swing"] - low["swing"])
             point = {"swing": swing}
-            for name in ("amp", "idd", "duty"):
+            for name in ("amp", "idd", "duty", "pins", "xout_mean"):
                 point[name] = low[name] + share * (high[name] - low[name])
-            point["state"] = {
-                net: low["state"][net] + share * (high["state"][net] - low["state"][net])
-                for net in STATE_NETS
+            point["seed"] = {
+                net: low["seed"][net] + share * (high["seed"][net] - low["seed"][net])
+                for net in SEED_NETS
             }
             return point
     raise MeasurementError("regulated swing lies outside the drive steps")
+
+
+def seed_voltage(crystal, point):
+    """VSEED's voltage that leaves C1 at its crest where the drive's current crosses zero.
+
+    C1 then holds the pins' mean difference plus the motional current over w C1, and through
+    VSEED the operating point puts the pins' difference less the seed across it.
+    """
+    crest = point["amp"] / (2 * math.pi * series_fs(crystal) * crystal["c1"])
+    return point["seed"]["xin"] - point["seed"]["xout"] - point["pins"] - crest
 
 
 def seeded_deck(env, key, point):
     crystal = crystal_for(key)
     fs = series_fs(crystal)
     period = 1.0 / fs
-    seed = point["amp"] / (2 * math.pi * fs * crystal["c1"])
-    initial = " ".join(f"v({net})={value:.6g}" for net, value in point["state"].items())
-    # C1 starts charged, so the arm rings at the regulated current from the start.
-    return common(env, crystal, "seeded") + motional_arm(crystal, seed, 1e-9) + f"""
+    initial = " ".join(f"v({net})={value:.6g}" for net, value in point["seed"].items())
+    # C1 starts charged, so the arm rings at the regulated current from the start. The arms of the
+    # other modes and an overtone crystal's trap start as they stand at the pins' crest.
+    rest = {"pins": point["seed"]["xin"] - point["seed"]["xout"] - point["pins"],
+            "trap": point["seed"]["xout"] - point["xout_mean"]}
+    return common(env, crystal, "seeded", rest=rest) + motional_arm(crystal, seed_voltage(crystal, point), 1e-9) + f"""{TRANSIENT_OPTIONS}
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 * release held on, so the run need not count the qualifier's 1024 cycles
 {released(env)}
 .ic {initial}
 
 .control
-tran {period / 100:.6g} {SEEDED_CYCLES * period:.9g} 0 {period / 100:.6g}
-wrdata seeded_{key}.dat v(xout) v(clk) i(VDD)
+save v(xin) v(xout) v(clk) i(VDD)
+tran {period / SEEDED_STEPS:.6g} {SEEDED_CYCLES * period:.9g} 0 {period / SEEDED_STEPS:.6g}
+wrdata seeded_{key}.dat v(xin) v(xout) v(clk) i(VDD)
 .endc
 .end
 """
@@ -206,15 +262,23 @@ wrdata seeded_{key}.dat v(xout) v(clk) i(VDD)
 def measure_seeded(folder, key, point):
     crystal = crystal_for(key)
     fs = series_fs(crystal)
+    period = 1.0 / fs
     data = read_wrdata(Path(folder) / f"seeded_{key}.dat")
     t, vout, clk = data["time"], data["v(xout)"], data["v(clk)"]
     level = float(signoff_environment()["SIGNOFF_VDD"]) / 2
-    after = t >= t[-1] - HOLD_CYCLES / fs
+    hold = t[-1] - (HOLD_CYCLES + 0.5) * period
+    after = t >= hold
     if clk[after].max() < level:
         raise MeasurementError("CLK does not run in the seeded run")
-    # steps of T/100, with the trapezoidal warping of about -329 ppm taken out over the run's steps
-    f_clk = unwarp_trapezoidal(frequency(t[after], clk[after], level), np.diff(t[after]))
-    swings = cycle_swings(t, vout, fs, t[0] + 100 / fs)
+    # CLK's edges fall between steps of T/50 and each can be a fraction of a step out, so the
+    # frequency is timed on XIN, the squarer's input, and CLK must give one pulse a cycle.
+    measured = phase_frequency(t[after], data["v(xin)"][after], fs, hold + period / 4, PHASE_WINDOW)
+    clk_frequency = frequency(t[after], clk[after], level)
+    if abs(clk_frequency / measured - 1) > CLK_MATCH:
+        raise MeasurementError(f"CLK runs at {clk_frequency:.7g} Hz against XIN's {measured:.7g} Hz, range {key}")
+    # trapezoidal warping taken out over the run's own steps
+    f_clk = unwarp_trapezoidal(measured, np.diff(t[after]))
+    swings = cycle_swings(t, vout, fs, hold)
     return {
         f"clk_pull_{key}_ppm": (f_clk / fs - 1.0) * 1e6,
         f"drift_{key}_pct": 100 * envelope_drift(swings, HOLD_CYCLES),
@@ -262,16 +326,17 @@ def retry_window(tried, r1):
     return [end / FINE_SPACING ** 2, end / FINE_SPACING, end]
 
 
-def run_range(env, key, centre, cycles):
-    """Drive steps around centre amperes, each settling for cycles, the regulated point, then the seeded run."""
+def run_range(env, key, centre, shares=FINE_SHARES):
+    """Drive steps at shares of centre amperes, the regulated point, then the seeded run."""
     crystal = crystal_for(key)
     folder = Path(env["SIGNOFF_DIR"])
     results, notes = {}, []
-    amps = [share * centre for share in FINE_SHARES]
+    amps = [share * centre for share in shares]
     tried = []
     for attempt in range(FINE_TRIES):
-        figures = run_deck(drive_deck(env, key, amps, cycles, "drive", DRIVE_STEPS), folder, f"drive_{key}")
-        steps = measure_drive(folder, key, amps, cycles, "drive", figures)
+        schedule = drive_schedule(key, len(amps))
+        figures = run_deck(drive_deck(env, key, amps, schedule, "drive", DRIVE_STEPS), folder, f"drive_{key}")
+        steps = measure_drive(folder, key, amps, schedule, "drive", figures)
         if brackets(steps, crystal["r1"]):
             break
         tried += [(step["amp"], step["rneg"]) for step in steps]
@@ -303,12 +368,13 @@ def run_range(env, key, centre, cycles):
     return results, notes
 
 
-def qualifier_current(env):
-    """The kit-cell qualifier's VDDQ current at each range's frequency, from its run at the corner."""
-    figures = run_deck(counting_qualifier(env), Path(env["SIGNOFF_DIR"]), "qualifier")
+def qualifier_current(env, keys):
+    """The kit-cell qualifier's VDDQ current at the frequency of each range key, from its run at the corner."""
+    ranges = sorted({key.removeprefix("ovt_") for key in keys})
+    figures = run_deck(counting_qualifier(env, ranges), Path(env["SIGNOFF_DIR"]), "qualifier")
     if figures.get("qualifier_counting") != 1:
         raise MeasurementError("the kit-cell qualifier did not count")
-    return {key: 1e-6 * figures[f"qualifier_{key}_ua"] for key in CRYSTALS}
+    return {key: 1e-6 * figures[f"qualifier_{key}_ua"] for key in ranges}
 
 
 def add_qualifier(keys, outcomes, qualifier):
@@ -327,8 +393,8 @@ def add_qualifier(keys, outcomes, qualifier):
 def main():
     env = signoff_environment()
     # The ranges run one after the other, so the bench holds one core as signoff counts it.
-    outcomes = [run_range(env, key, DRIVE_CENTRE[key], SETTLE_CYCLES[key]) for key in CRYSTALS]
-    add_qualifier(list(CRYSTALS), outcomes, qualifier_current(env))
+    outcomes = [run_range(env, key, DRIVE_CENTRE[key]) for key in CRYSTALS]
+    add_qualifier(list(CRYSTALS), outcomes, qualifier_current(env, list(CRYSTALS)))
     report(outcomes)
 
 

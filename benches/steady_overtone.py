@@ -13,17 +13,14 @@ from xodeck import OVERTONE_CRYSTALS, common, report, series_fs  # noqa: E402
 from model import held_blocks  # noqa: E402
 import steady  # noqa: E402
 
-# drive steps settle for as long as the fundamental crystals' in the same range
-SETTLE_CYCLES = {"ovt_hi": steady.SETTLE_CYCLES["hi"], "ovt_lo": steady.SETTLE_CYCLES["lo"]}
-
-# XOUT swing that the first window of drive steps is centred on
+# XOUT swing that the drive steps are centred on, and their shares of the centre's current
 # The trap cancels most of XOUT's capacitance at the overtone, so the motional current of a given
 # swing moves with the trap's inductor and the MIM corner, and the window's centre is taken from an
-# AC run with the core at its current floor. Scaled by that run's transfer, the drive steps'
-# crossings lie at 0.64 to 0.81 Vpp (high range) and 0.75 to 0.89 Vpp (low range) over the three
-# corners, wider than one window, so the high range takes a second window at ss_cold and the low
-# range at ff_hot.
-CENTRE_SWING = {"ovt_hi": 0.76, "ovt_lo": 0.79}
+# AC run with the core at its current floor. The overtone mode's loop gain is near 5, so the negative
+# resistance moves only about 1.5 times across 16% of drive. Five steps over 32% then span the
+# crossing wherever the AC run's estimate lies within about 15% of it.
+CENTRE_SWING = {"ovt_hi": 0.60, "ovt_lo": 0.79}
+WINDOW_SHARES = [0.84, 0.92, 1.0, 1.08, 1.16]
 
 
 def centre_deck(env, key):
@@ -49,7 +46,7 @@ def run_range(env, key):
     if not transfer > 0:
         raise MeasurementError(f"range {key}: XOUT does not respond to the motional current")
     centre = CENTRE_SWING[key] / (2 * transfer)
-    results, notes = steady.run_range(env, key, centre, SETTLE_CYCLES[key])
+    results, notes = steady.run_range(env, key, centre, WINDOW_SHARES)
     notes.insert(0, f"step {key}: XOUT {transfer:.1f} V/A at fs, first window centred on {centre * 1e3:.3f} mA")
     return results, notes
 
@@ -62,7 +59,7 @@ def main():
         raise MeasurementError(f"no overtone crystal for {', '.join(unknown)}")
     # Each range is a run of its own, one after the other.
     outcomes = [run_range(env, key) for key in keys]
-    steady.add_qualifier(keys, outcomes, steady.qualifier_current(env))
+    steady.add_qualifier(keys, outcomes, steady.qualifier_current(env, keys))
     report(outcomes)
 
 

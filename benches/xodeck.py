@@ -24,6 +24,12 @@ OVERTONE_CRYSTALS = {
 }
 
 
+# solver options of the long transient runs of the whole macro
+# KLU and device bypass take about a third off each step, and left the swings and levels of a
+# drive run within 0.01% of the default solver's.
+TRANSIENT_OPTIONS = ".option klu bypass=1"
+
+
 def series_fs(crystal):
     return 1.0 / (2 * math.pi * math.sqrt(crystal["l1"] * crystal["c1"]))
 
@@ -54,14 +60,14 @@ ROV OV0 OVERTONE 1k
 """
 
 
-def common(env, crystal, title, enable=None, overtone=True):
+def common(env, crystal, title, enable=None, overtone=True, rest=None):
     """Supplies and pins, the outputs' loads, the crystal's static part and its third-overtone arm.
 
     Without overtone the crystal is its static part alone, which carries no oscillation.
     """
     return supplies(env, crystal, title, enable) + """CCLK CLK 0 50f
 CRDY READY 0 50f
-""" + crystal_static(crystal, overtone)
+""" + crystal_static(crystal, overtone, rest)
 
 
 def report(outcomes):
@@ -74,8 +80,12 @@ def report(outcomes):
             print(f"{name} = {value:.6g}")
 
 
-def crystal_static(crystal, overtone=True):
-    """The crystal's static part with package and board, and its third-overtone arm."""
+def crystal_static(crystal, overtone=True, rest=None):
+    """The crystal's static part with package and board, and its arms of the modes that do not run.
+
+    rest seeds a run that starts with the pins at a crest: it gives the pins' AC voltage there and,
+    for an overtone crystal, the trap's DC block offset (see rest_arm and trap).
+    """
     text = f"""
 * static part of the crystal, package and board
 C0 XIN XOUT {crystal['c0']}
@@ -85,35 +95,45 @@ CAB XIN XOUT 0.5p
 """
     if not overtone:
         return text
+    pins = rest["pins"] if rest else None
     if crystal.get("overtone"):
-        return text + other_modes(crystal) + trap(crystal)
-    return text + f"""
-* third-overtone arm
-RM3 XIN M3 {9 * crystal['r1']}
-LM3 M3 M4 {crystal['l1']}
-CM3 M4 XOUT {crystal['c1'] / 9}
+        # fundamental and fifth-overtone arms, Cn = 9 C3 / n^2 and Rn = n^2 R3 / 9
+        return (text + "\n* fundamental and fifth-overtone arms\n"
+                + rest_arm(crystal, "F", crystal["r1"] / 9, 9 * crystal["c1"], pins)
+                + rest_arm(crystal, "5", 25 * crystal["r1"] / 9, 9 * crystal["c1"] / 25, pins)
+                + trap(crystal, seed=rest["trap"] if rest else 0.0))
+    return (text + "\n* third-overtone arm\n"
+            + rest_arm(crystal, "3", 9 * crystal["r1"], crystal["c1"] / 9, pins))
+
+
+def rest_arm(crystal, name, resistance, capacitance, pins=None):
+    """A motional arm of a mode that does not run, on the running mode's inductance.
+
+    Driven off its resonance by the pins, the arm carries a current in quadrature, so at a crest of
+    the pins its current is zero and its capacitor holds 1 / (1 - w^2 L C) of the pins' AC voltage.
+    Given that AC voltage, a source in series holds the capacitor there until 1 ns.
+    """
+    text = f"""RM{name} XIN M{name}1 {resistance:.6g}
+LM{name} M{name}1 M{name}2 {crystal['l1']}
+"""
+    if pins is None:
+        return text + f"CM{name} M{name}2 XOUT {capacitance:.6g}\n"
+    share = 1 / (1 - (2 * math.pi * series_fs(crystal)) ** 2 * crystal["l1"] * capacitance)
+    seed = pins * (1 - share)
+    return text + f"""CM{name} M{name}2 M{name}3 {capacitance:.6g}
+VS{name} M{name}3 XOUT pwl(0 {seed:.6g} 1e-09 {seed:.6g} 2e-09 0)
 """
 
 
-def other_modes(crystal):
-    """An overtone crystal's fundamental and fifth-overtone arms, Cn = 9 C3 / n^2 and Rn = n^2 R3 / 9."""
-    return f"""
-* fundamental and fifth-overtone arms
-RMF XIN MF1 {crystal['r1'] / 9}
-LMF MF1 MF2 {crystal['l1']}
-CMF MF2 XOUT {9 * crystal['c1']}
-RM5 XIN M51 {25 * crystal['r1'] / 9}
-LM5 M51 M52 {crystal['l1']}
-CM5 M52 XOUT {9 * crystal['c1'] / 25}
-"""
+def trap(crystal, scale=1.0, q=40, seed=0.0):
+    """The range's board trap from XOUT to VSS, its inductor scaled by scale, with Q q at the overtone.
 
-
-def trap(crystal, scale=1.0, q=40):
-    """The range's board trap from XOUT to VSS, its inductor scaled by scale, with Q q at the overtone."""
+    A seed holds the DC block that many volts under XOUT until 1 ns.
+    """
     return f"""
 * board trap
 .include {ROOT}/benches/include/overtone.inc
-XTRAP XOUT 0 {crystal['trap']} scale={scale:.6g} q={q}
+XTRAP XOUT 0 {crystal['trap']} scale={scale:.6g} q={q} seed={seed:.6g} release=1n
 """
 
 
@@ -127,13 +147,18 @@ CCK CKRAW 0 10f
 
 
 def motional_arm(crystal, seed, release):
-    """The crystal's motional arm with C1 charged to seed volts until release seconds."""
+    """The crystal's motional arm with C1 charged to seed volts until release seconds.
+
+    The seed falls to zero in 1 ns. A release spread over a time r rings the arm at
+    sinc(w r / 2) of the seed's current, which was 1.6% short at 10 MHz with the 10 ns of an
+    ordinary edge and is 0.02% with 1 ns.
+    """
     return f"""
 * motional arm, C1 charged at the start and released
 RM1 XIN M1 {crystal['r1']}
 LM1 M1 M2 {crystal['l1']}
 CM1 M2 M5 {crystal['c1']}
-VSEED M5 XOUT pwl(0 {seed:.6g} {release:.6g} {seed:.6g} {release + 10e-9:.6g} 0)
+VSEED M5 XOUT pwl(0 {seed:.6g} {release:.6g} {seed:.6g} {release + 1e-9:.6g} 0)
 """
 
 
@@ -156,8 +181,8 @@ START_CYCLES = 6
 COUNTED_CYCLES = 16
 
 
-def counting_qualifier(env):
-    """The kit-cell qualifier counting at 10 MHz and at 5 MHz; prints its VDDQ current at each.
+def counting_qualifier(env, keys=("hi", "lo")):
+    """The kit-cell qualifier counting at the frequency of each range key; prints its VDDQ current at each.
 
     The count is the qualifier's busiest state, so its current bounds the current after release,
     when the counter's clock is stopped and only the synchronisers, the release flop and the
@@ -168,16 +193,21 @@ def counting_qualifier(env):
     cycles = START_CYCLES + COUNTED_CYCLES
     start = 10e-9
     sources, measures = [], []
-    for key, fs in (("hi", 10e6), ("lo", 5e6)):
-        period = 1.0 / fs
-        sources.append(f"pulse(0 {vdd} {start:.6g} 0.3n 0.3n {period / 2 - 0.3e-9:.6g} {period:.6g} {cycles})")
+    for index, key in enumerate(keys):
+        period = 1.0 / CRYSTALS[key]["fs"]
+        pulse = f"pulse(0 {vdd} {start:.6g} 0.3n 0.3n {period / 2 - 0.3e-9:.6g} {period:.6g} {cycles})"
+        node = "0" if index == len(keys) - 1 else f"CK{index + 1}"
+        sources.append(f"VC{key.upper()} CK{index} {node} {pulse}")
         begin = start + START_CYCLES * period
+        if index == 0:
+            first = (begin, start + cycles * period)
         measures += [
             f"meas tran iq_{key} avg i(VQ) from={begin:.6g} to={begin + COUNTED_CYCLES * period:.6g}",
             f"let qualifier_{key}_ua = -iq_{key}*1e6",
             f'echo "qualifier_{key}_ua = $&qualifier_{key}_ua"',
         ]
         start += cycles * period + 100e-9
+    source_text = "\n".join(sources)
     measure_text = "\n".join(measures)
     return f"""* godpierce_xo qualifier current while counting, {env['SIGNOFF_CORNER']}
 .include {env['SIGNOFF_HEADER']}
@@ -192,21 +222,21 @@ RRS RSS RSTN 1k
 VAM AMS 0 {vdd}
 RAM AMS AMPOK 1k
 
-* CKRAW at 10 MHz, then at 5 MHz, through the squarer's output resistance
-* The two sources are in series, and only one of them runs at a time.
-VCHI CKS CKLO {sources[0]}
-VCLO CKLO 0 {sources[1]}
-RCK CKS CKRAW 1k
+* CKRAW at each range's frequency in turn, through the squarer's output resistance
+* The sources are in series, and only one of them runs at a time.
+{source_text}
+RCK CK0 CKRAW 1k
 
 XQ VDDQ 0 CKRAW RSTN AMPOK RELEASE RDYQ xo_qualifier
 CREL RELEASE 0 5f
 CRDY RDYQ 0 5f
+{TRANSIENT_OPTIONS}
 
 .control
 save i(VQ) v(xq.count_0)
 tran 0.1n {start:.6g} 0 1n
-meas tran count_low min v(xq.count_0) from={10e-9 + START_CYCLES * 1e-7:.6g} to={10e-9 + cycles * 1e-7:.6g}
-meas tran count_high max v(xq.count_0) from={10e-9 + START_CYCLES * 1e-7:.6g} to={10e-9 + cycles * 1e-7:.6g}
+meas tran count_low min v(xq.count_0) from={first[0]:.6g} to={first[1]:.6g}
+meas tran count_high max v(xq.count_0) from={first[0]:.6g} to={first[1]:.6g}
 let counting = (count_high - count_low) gt {vdd / 2}
 echo "qualifier_counting = $&counting"
 {measure_text}

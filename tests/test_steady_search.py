@@ -53,3 +53,39 @@ def test_qualifier_current_goes_to_its_own_range():
 def test_qualifier_current_missing_range_fails():
     with pytest.raises(KeyError):
         add_qualifier(["lo"], [({"idd_lo_ua": 50.0}, [])], {"hi": 2.4e-6})
+
+
+def test_drive_schedule_starts_from_rest():
+    from steady import FIRST_CYCLES, FIRST_RAMP, STEP_CYCLES, STEP_RAMP, drive_schedule
+    schedule = drive_schedule("ovt_lo", 5)
+    assert schedule[0] == (FIRST_RAMP["lo"], FIRST_CYCLES["lo"])
+    assert schedule[1:] == [(STEP_RAMP, STEP_CYCLES["lo"])] * 4
+
+
+def test_step_ends_are_whole_cycles():
+    from steady import step_ends
+    assert step_ends([(150, 350), (20, 200), (20, 200)], 1e-7) == pytest.approx([35e-6, 55e-6, 75e-6])
+
+
+def test_seed_leaves_c1_at_its_crest():
+    # C1 must hold the pins' mean difference plus the motional current over w C1, and the
+    # operating point puts the pins' difference less the seed across it.
+    import math
+    from steady import seed_voltage
+    crystal = crystal_for("hi")
+    point = {"amp": 0.68e-3, "pins": -0.04, "seed": {"xin": 0.31, "xout": 1.22}}
+    crest = 0.68e-3 / (2 * math.pi * (1 / (2 * math.pi * math.sqrt(crystal["l1"] * crystal["c1"]))) * crystal["c1"])
+    c1_voltage = point["seed"]["xin"] - point["seed"]["xout"] - seed_voltage(crystal, point)
+    assert c1_voltage == pytest.approx(point["pins"] + crest)
+
+
+def test_regulated_point_interpolates_the_seed():
+    from steady import SEED_NETS, regulated_point
+    low = {"amp": 1.0, "rneg": 80.0, "swing": 0.80, "idd": 1.0, "duty": 50.0, "pins": 0.0,
+           "xout_mean": 0.80, "seed": {net: 0.0 for net in SEED_NETS}}
+    high = {"amp": 2.0, "rneg": 20.0, "swing": 0.90, "idd": 2.0, "duty": 50.0, "pins": 0.1,
+            "xout_mean": 0.84, "seed": {net: 1.0 for net in SEED_NETS}}
+    point = regulated_point([low, high], 40.0)
+    assert point["swing"] == pytest.approx(0.85)
+    assert point["seed"]["xdut.vgb"] == pytest.approx(0.5)
+    assert point["pins"] == pytest.approx(0.05)

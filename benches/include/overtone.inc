@@ -25,19 +25,21 @@ XC A B crystal_overtone r3=240 l=760m c3=1.333f c0=3.5p
 .ends
 
 * trap from XOUT to VSS: inductor with its loss at the overtone, and a DC block
-* The loss is a series resistor set from Q at the overtone frequency f.
-.subckt trap A B l=12u q=40 f=10e6 cblock=1n
+* The loss is a series resistor set from Q at the overtone frequency f. VS stands at zero, except in
+* a run seeded with XOUT at a crest, where it keeps the block at XOUT's mean until release.
+.subckt trap A B l=12u q=40 f=10e6 cblock=1n seed=0 release=1n
 LT A T1 {l}
 RT T1 T2 {6.283185*f*l/q}
-CT T2 B {cblock}
+VS T2 T3 pwl(0 {seed} {release} {seed} {release+1n} 0)
+CT T3 B {cblock}
 .ends
 
 * 10 MHz and 5 MHz traps, the inductor scaled by scale for its tolerance
 * Each DC block puts its series resonance with the inductor near half the fundamental, so the
 * trap keeps about 3/4 of its inductance there. The XOUT servo sees the block as a plain capacitor.
-.subckt trap_hi A B scale=1 q=40
-XT A B trap l={scale*12u} q={q} f=10e6 cblock=1n
+.subckt trap_hi A B scale=1 q=40 seed=0 release=1n
+XT A B trap l={scale*12u} q={q} f=10e6 cblock=1n seed={seed} release={release}
 .ends
-.subckt trap_lo A B scale=1 q=40
-XT A B trap l={scale*24u} q={q} f=5e6 cblock=1n
+.subckt trap_lo A B scale=1 q=40 seed=0 release=1n
+XT A B trap l={scale*24u} q={q} f=5e6 cblock=1n seed={seed} release={release}
 .ends
