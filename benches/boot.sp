@@ -2,7 +2,7 @@ godpierce_xo boot from EN, high range
 .include circuits/godpierce_xo.spice
 .include benches/include/board.inc
 .include $ROOT/benches/include/qualifier_cosim.inc
-.option num_threads=1 method=trap
+.option num_threads=1 method=trap klu
 
 * supplies and pins; EN rises at 2 us with a 5 ns edge
 VDD VDD 0 {vdd}
@@ -44,8 +44,9 @@ save v(xout) v(xin) v(clk) v(ampok)
 * qualifier's bridges. xtrtol keeps the default of 7, as in the decks without the qualifier, with
 * steps of at most T/50, which this run needs for the swing but not for a frequency.
 set xtrtol=7
-* The run stops once CLK has run for 500 cycles and XOUT's swing over its last 5 us is within 0.6%
-* of that 45 us earlier. The post script then judges the drift over those 500 cycles against 1%.
+* The run stops once CLK has run for 500 cycles and XOUT's swing over its last 5 us is within 0.8%
+* of that 45 us earlier, checked every 5 us. The post script then judges the drift over those 500
+* cycles against 1%, and reads it about 0.1% above this window's figure.
 stop when time > 330u
 tran 2n 450u 0 2n
 let held = 0
@@ -58,14 +59,14 @@ while held = 0
   meas tran late pp v(xout) from=$&t3 to=$&tnow
   meas tran clk_early max v(clk) from=$&t1 to=$&t2
   let drift = abs(late / early - 1)
-  if (drift < 0.006) and (clk_early > 0.8)
+  if (drift < 0.008) and (clk_early > 0.8)
     let held = 1
   else
     if tnow > 440u
       let held = 1
     else
       delete all
-      let tnext = tnow + 10u
+      let tnext = tnow + 5u
       stop when time > $&tnext
       resume
       let tnow = time[length(time)-1]

@@ -16,9 +16,11 @@ EN_RISE = 2e-6
 BAND = 0.010
 FLAT = 20e-6
 START_WINDOW = 20e-6
-# The overtone crystal's fifth-overtone arm rings after the EN step and holds the steps near 4 ns,
-# so those runs stop 150 us after EN, which still shows a settling of up to 130 us.
-STOP = 302e-6
+# The fundamental runs stop 200 us after EN, where XOUT's level lies within 0.1 mV of its level at
+# 300 us, and a settling of up to 180 us still shows. The overtone crystal's fifth-overtone arm rings
+# after the EN step and holds the steps near 4 ns, so those runs stop 150 us after EN, which still
+# shows a settling of up to 130 us.
+STOP = 202e-6
 STOP_OVERTONE = 152e-6
 
 NETS = "v(xout) v(xdut.xsq.g) v(clk) v(ready) v(release) v(ampok) v(xin) v(xdut.vctl)"
@@ -39,6 +41,7 @@ def wake_deck(env, key, crystal):
 * the qualifier's own power-up with RSTN low is qual_power's.
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 {cosim_qualifier(env, key)}
+.option klu
 
 .control
 * ngspice lowers trtol to 1 with the qualifier's XSPICE bridges in the circuit; xtrtol keeps 7.
