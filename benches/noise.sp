@@ -57,7 +57,13 @@ set wr_vecnames
 set sqrnoise
 
 * regulated core current from the architecture's budget: 20 uA, 24 uA with its mirrors
-dc VHOLD 0.3 1.6 0.005
+* Under ngbehavior=hsa most sweep points need gmin stepping, so a coarse sweep finds the 50 mV
+* bracket and the 5 mV sweep runs inside it. Its points and interpolation are the full sweep's.
+dc VHOLD 0.3 1.6 0.05
+meas dc vcoarse when i(VCORE)=24u
+let vlow = 0.3 + 0.05 * floor((vcoarse - 0.3) / 0.05)
+let vhigh = vlow + 0.05
+dc VHOLD $&vlow $&vhigh 0.005
 meas dc vreg when i(VCORE)=24u
 alter VHOLD dc = $&vreg
 op
