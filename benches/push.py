@@ -34,13 +34,16 @@ SEED_AMPS = {"hi": 0.65e-3, "lo": 0.385e-3}
 # their regulated levels
 # Its trapezoidal shift of about -8000 ppm moves the frequency but hardly the levels, which are
 # all that it hands on.
+# Its snapshot still carries the servo's slow ramp, so the figures depend on its length: 300 and 150
+# cycles moved pushing by 1 and 5 ppm at tt, and 240 and 120 cycles by 12 and 10 ppm.
 STATE_STEPS = 20
 STATE_CYCLES = {"hi": 360, "lo": 180}
 STATE_TAIL = 3
 
-# measured runs: equal steps of T/100 and equal cycle counts at every supply, XIN timed after SKIP
-STEPS = 100
-CYCLES = {"hi": 140, "lo": 95}
+# measured runs: equal steps of T/50 and equal cycle counts at every supply, XIN timed after SKIP
+# over the whole windows that fit, 8 in the high range and 6 in the low
+STEPS = 50
+CYCLES = {"hi": 136, "lo": 91}
 SKIP = {"hi": 55, "lo": 30}
 WINDOW = 10
 CLK_MATCH = 500e-6
@@ -52,7 +55,7 @@ CLK_MATCH = 500e-6
 # over one plus the loop gain (about 50 us high and 140 us low), and the regulated swing moves by
 # about 3% across the supplies. Each frequency therefore still carries some of that transient, and
 # pushing is resolved to about 3 ppm. At tt, runs of 450 (high) and 300 (low) cycles timed over
-# their last 150 and 100 cycles differed from this bench's pushing by about 1 ppm.
+# their last 150 and 100 cycles gave -1.1 and -0.6 ppm, where this bench gives 1.2 and 0.3 ppm.
 
 # nets of the snapshot: the loop and servo state, then every node that is coupled to a pin by a
 # capacitor, since the operating point would charge that capacitor to the pin's crest
@@ -62,6 +65,13 @@ CLK_MATCH = 500e-6
 NETS = STATE_NETS + ["xdut.xbank.bi", "xdut.xbank.bo", "xdut.xpeak.gate", "xdut.xpeak.vb", "xdut.xsq.g"]
 
 ARM = "arm"
+
+# every step at the deck's largest step
+# With the default trtol, ngspice refines the steps at CLK's edges, differently at each supply, and
+# unwarping over such steps left up to 10 ppm of scatter at T/50 and up to 1.6 ppm at T/100. With
+# equal steps the warping is removed exactly, and T/50 gave the frequencies of T/100 within 0.7 ppm
+# at tt and ss_cold. The state run takes a third fewer Newton iterations.
+UNIFORM_STEPS = "\n.option trtol=1000\n"
 
 
 def state_deck(env, key):
@@ -82,7 +92,7 @@ def state_deck(env, key):
     initial = {"xin": mean + amplitude, "xout": mean - amplitude, "xdut.xservo.f": mean,
                "xdut.xbank.bi": plate, "xdut.xbank.bo": 0.0}
     initial = " ".join(f"v({net})={value:.6g}" for net, value in initial.items())
-    return common(env, crystal, "pushing state") + motional_arm(crystal, seed, 1e-9) + f"""
+    return common(env, crystal, "pushing state") + UNIFORM_STEPS + motional_arm(crystal, seed, 1e-9) + f"""
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 {released(env)}
 .ic {initial}
@@ -154,7 +164,8 @@ def measured_deck(env, key, vdd, values, means, seed):
     supply = dict(env, SIGNOFF_VDD=f"{vdd}")
     initial = " ".join(f"v({net})={value:.6g}" for net, value in supply_state(values, means, vdd).items())
     step = period / STEPS
-    return common(supply, crystal, f"pushing at {vdd} V") + motional_arm(crystal, seed, 1e-9) + f"""
+    header = common(supply, crystal, f"pushing at {vdd} V") + UNIFORM_STEPS
+    return header + motional_arm(crystal, seed, 1e-9) + f"""
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 {released(supply)}
 .ic {initial}
@@ -221,7 +232,7 @@ def measure(folder, key, vdd):
     data = read_wrdata(Path(folder) / f"{tag(key, vdd)}.dat")
     t, clk = data["time"], data["v(clk)"]
     start = SKIP[key] / fs
-    # CLK's edges fall between the run's steps of T/100 and can each be half a step out, so CLK's
+    # CLK's edges fall between the run's steps of T/50 and can each be half a step out, so CLK's
     # frequency is timed on XIN, the squarer's input, and CLK must give one pulse for each cycle
     measured = phase_frequency(t, data["v(xin)"], fs, start, WINDOW)
     window = t >= start
@@ -264,8 +275,8 @@ def main():
             print(f"run {key} {vdd} V: XOUT {swing:.4f} Vpp, {(measured / fs - 1) * 1e6:.2f} ppm above fs "
                   f"as run, {(corrected / fs - 1) * 1e6:.2f} ppm unwarped", file=sys.stderr)
             print(f"clk_pull_{key}_{round(vdd * 100)}_ppm = {(corrected / fs - 1) * 1e6:.6g}")
-        # ngspice refines the steps at CLK's edges differently at each supply, so the trapezoidal
-        # warping is taken out of each run over its own steps rather than left to cancel
+        # Where Newton fails, ngspice still cuts a step, at different places at each supply, so the
+        # trapezoidal warping is taken out of each run over its own steps rather than left to cancel
         low, middle, high = (runs[vdd][1] for vdd in SUPPLIES)
         print(f"pushing_{key}_ppm = {(high - low) / middle * 1e6:.4g}")
 

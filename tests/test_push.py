@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from push import phase_frequency, snapshot, supply_state  # noqa: E402
+from push import SUPPLIES, UNIFORM_STEPS, measured_deck, phase_frequency, snapshot, supply_state  # noqa: E402
 from xomeasure import MeasurementError  # noqa: E402
 
 
@@ -62,3 +62,18 @@ def test_supply_state_moves_the_pins_to_the_scaled_mean():
         assert state["xdut.xbank.bo"] == pytest.approx(0.05 - 0.82 + target)
         assert state["xdut.xservo.f"] == pytest.approx(0.81 * vdd / 1.8)
         assert state["xdut.vctl"] == 0.7
+
+
+def test_measured_decks_share_equal_steps():
+    # the same held step and length at every supply, as the design review's DR-4 asks
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_CORNER": "tt",
+           "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": "."}
+    values = {"xin": 1.2, "xout": 0.4, "xdut.xbank.bo": 0.0, "xdut.xservo.f": 0.8}
+    means = {"xin": 0.8, "xout": 0.8}
+    for key in ("hi", "lo"):
+        decks = [measured_deck(env, key, vdd, values, means, 500.0) for vdd in SUPPLIES]
+        trans = {next(line for line in deck.splitlines() if line.startswith("tran ")) for deck in decks}
+        assert len(trans) == 1
+        step, _, start, largest = (float(word) for word in trans.pop().split()[1:])
+        assert step == largest and start == 0
+        assert all(UNIFORM_STEPS in deck for deck in decks)
