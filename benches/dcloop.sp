@@ -112,42 +112,71 @@ foreach k 1 2 3 4 5 6 7 8
   end
   alter RLINK resistance = 1
   alter RHOLD resistance = 1e12
+  set target = 0
   if $k = 2
     * regulated core current from the architecture's budget: 20 uA, 24 uA with its mirrors
-    alter RLINK resistance = 1e12
-    alter RHOLD resistance = 1
-    dc VHOLD 0.3 1.6 0.005
-    meas dc vreg when i(VCORE)=24u
-    alter VHOLD dc = $&vreg
+    set target = 24u
   end
   if $k = 4
     * regulated core current from the architecture's budget: 15 uA, 19 uA with its mirrors
-    alter RLINK resistance = 1e12
-    alter RHOLD resistance = 1
-    dc VHOLD 0.3 1.6 0.005
-    meas dc vreg when i(VCORE)=19u
-    alter VHOLD dc = $&vreg
+    set target = 19u
   end
   * The overtone mode regulates at about three times the fundamental's core current, since R3 is
   * three times the fundamental crystal's R1 and the core's negative resistance at fs is nearly the
   * same in both modes.
   if $k = 6
     * 60 uA, 72 uA with its mirrors
-    alter RLINK resistance = 1e12
-    alter RHOLD resistance = 1
-    dc VHOLD 0.3 1.6 0.005
-    meas dc vreg when i(VCORE)=72u
-    alter VHOLD dc = $&vreg
+    set target = 72u
   end
   if $k = 8
     * 45 uA, 57 uA with its mirrors
+    set target = 57u
+  end
+
+  if $target = 0
+    op
+  else
+    * VHOLD for the regulated core current, by secant steps on the operating point
+    * The core current rises smoothly and monotonically with VHOLD, so the steps converge in a few
+    * operating points. They stop within 0.01% of the target current.
     alter RLINK resistance = 1e12
     alter RHOLD resistance = 1
-    dc VHOLD 0.3 1.6 0.005
-    meas dc vreg when i(VCORE)=57u
-    alter VHOLD dc = $&vreg
+    set vlast = 0.6
+    alter VHOLD dc = $vlast
+    op
+    let miss = i(VCORE) - $target
+    set flast = $&miss
+    set vnow = 0.9
+    set found = 0
+    repeat 30
+      alter VHOLD dc = $vnow
+      op
+      let miss = i(VCORE) - $target
+      if abs(miss) < 1e-4 * $target
+        set found = 1
+        break
+      end
+      if miss = $flast
+        break
+      end
+      let vnext = $vnow - miss * ($vnow - $vlast) / (miss - $flast)
+      if vnext < 0.3
+        let vnext = 0.3
+      end
+      if vnext > 1.6
+        let vnext = 1.6
+      end
+      set vlast = $vnow
+      set flast = $&miss
+      set vnow = $&vnext
+    end
+    if $found = 0
+      echo "Error: no VHOLD in 0.3 to 1.6 V gives a core current of $target A"
+    end
+    let icore = i(VCORE)*1e6
+    echo "vhold_$case = $vnow"
+    echo "icore_{$case}_ua = $&icore"
   end
-  op
   let xout_dc = v(xout)
   echo "xout_dc_$case = $&xout_dc"
   alter @VINJ[acmag] = 1
