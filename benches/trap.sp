@@ -2,7 +2,7 @@ godpierce_xo real part across the pins with the board trap, overtone mode, full 
 .include circuits/godpierce_xo.spice
 .include benches/include/board.inc
 .include benches/include/overtone.inc
-.option num_threads=1
+.option num_threads=1 keepopinfo
 
 * supplies and pins, OVERTONE high
 .param hi=1 fit_hi=1m fit_lo=1T tolerance=1 quality=40 c0=4p
@@ -33,7 +33,29 @@ XTRAPL TL 0 trap_lo scale={tolerance} q={quality}
 * 1 A test current across the pins
 IT XOUT XIN dc 0 ac 1
 
-XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY godpierce_xo
+* the blocks of godpierce_xo as in its top, with the core's supply through VCORE for its current
+XBIAS VDD 0 IREF EN RANGE OVERTONE NB ENH ENL RNGH RNGL OVTH OVTL VDDQ RSTN xo_bias
+VCORE VDD VDDC 0
+XCORE VDDC 0 XIN XOUT NB VCTL VGB RNGH ENH ENL PRE xo_core
+XSERVO VDD 0 XOUT XIN NB ENH ENL RSTN OVTH OVTL VGB PRE PREB xo_servo
+XBANK 0 XIN XOUT RNGL OVTH OVTL xo_capbank
+XPEAK VDD 0 XOUT NB ENH ENL PRE PREB VPK VREF xo_peak
+XOTA VDD 0 VPK VREF NB ENH ENL RSTN OVTH VCTL AMPOK xo_ota
+XSQ VDD 0 XIN ENH RSTN RELEASE RDYQ CKRAW CLK READY xo_squarer
+XQUAL VDDQ 0 CKRAW RSTN AMPOK RELEASE RDYQ xo_qualifier
+
+* start of each operating point: the control nets at their levels with EN high, the analog nets at
+* the last trapped case's operating point
+* No case changes the circuit at DC, since each trap sits behind its DC block, so within a range
+* Newton's method starts at the answer after the first case. The first case starts near the typical
+* corner's levels. Without this start each operating point needed gmin stepping, and the untrapped
+* case at ss_cold converged only by ngspice's transient fallback, to an unsettled XOUT.
+.param start_xout={0.47*vdd} start_xin={0.47*vdd} start_vgb={0.38*vdd} start_vctl={0.96*vdd}
+.param start_nb={0.38*vdd} start_vpk={0.34*vdd} start_vref={0.5*vdd} start_ckraw={vdd}
+.nodeset v(ENH)={vdd} v(ENL)=0 v(RSTN)={vdd} v(PRE)=0 v(PREB)={vdd} v(VDDQ)={vdd}
+.nodeset v(OVTH)={vdd} v(OVTL)=0 v(RNGH)={vdd*hi} v(RNGL)={vdd*(1-hi)}
+.nodeset v(XOUT)={start_xout} v(XIN)={start_xin} v(VGB)={start_vgb} v(VCTL)={start_vctl}
+.nodeset v(NB)={start_nb} v(VPK)={start_vpk} v(VREF)={start_vref} v(CKRAW)={start_ckraw}
 
 .control
 set wr_singlescale
@@ -74,11 +96,22 @@ foreach range 1 0
   set bandhigh = $&bandhigh
 
   * inductor at -10%, nominal and +10%, Q 40 and 30
+  * Each case prints the core's supply current, its mirrors included, and XOUT's level at the
+  * operating point of its AC run.
   set rneg3 = 1e9
   set re1 = 1e9
   set re5 = 1e9
   set reout = 1e9
   foreach tolerance 0.9 1 1.1
+    if $tolerance = 0.9
+      set inductor = l90
+    end
+    if $tolerance = 1
+      set inductor = l100
+    end
+    if $tolerance = 1.1
+      set inductor = l110
+    end
     foreach quality 40 30
       alterparam tolerance=$tolerance
       alterparam quality=$quality
@@ -108,6 +141,19 @@ foreach range 1 0
       end
       echo "case $key, inductor x$tolerance, Q $quality: re1 $&r1, re3 $&r3, re5 $&r5, below and above the band $&below, $&above"
       wrdata trap_{$key}_l{$tolerance}_q{$quality}.dat rz
+      setplot previous
+      let core = i(VCORE)*1e6
+      let level = v(xout)
+      echo "core_ua_{$key}_{$inductor}_q{$quality} = $&core"
+      echo "xout_v_{$key}_{$inductor}_q{$quality} = $&level"
+      alterparam start_xout=$&xout
+      alterparam start_xin=$&xin
+      alterparam start_vgb=$&vgb
+      alterparam start_vctl=$&vctl
+      alterparam start_nb=$&nb
+      alterparam start_vpk=$&vpk
+      alterparam start_vref=$&vref
+      alterparam start_ckraw=$&ckraw
     end
   end
   echo "trap_rneg3_{$key}_ohm = $rneg3"
@@ -127,6 +173,11 @@ foreach range 1 0
   echo "untrapped_re3_{$key}_ohm = $&r3"
   echo "untrapped_re5_{$key}_ohm = $&r5"
   wrdata trap_{$key}_none.dat rz
+  setplot previous
+  let core = i(VCORE)*1e6
+  let level = v(xout)
+  echo "untrapped_core_ua_{$key} = $&core"
+  echo "untrapped_xout_v_{$key} = $&level"
 end
 .endc
 .end
