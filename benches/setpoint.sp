@@ -30,7 +30,9 @@ CAMP AMPOK 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 20u 0 2n
+
+* 20 points a cycle, since the post script reads the peaks of each swing through parabolas
+tran 5n 20u 0 5n
 wrdata setpoint.dat v(xout) v(vctl)
 .endc
 .end

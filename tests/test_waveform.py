@@ -13,6 +13,7 @@ from xomeasure import (
     frequency,
     fundamental,
     interpolate_where,
+    peak_to_peak,
     read_wrdata,
 )
 
@@ -166,3 +167,21 @@ def test_settle_time_unsettled_fails():
     t = np.linspace(0, 100e-6, 1001)
     with pytest.raises(MeasurementError):
         settle_time(t, t * 1e3, 0.0, 0.01, 20e-6)
+
+
+def test_peak_to_peak_of_coarse_sine():
+    for phase in np.linspace(0, 2 * math.pi, 13):
+        t = np.arange(0, 1e-6, 5e-9)
+        v = 0.85 + 0.45 * np.sin(2 * math.pi * 10e6 * t + phase)
+        assert peak_to_peak(t, v) == pytest.approx(0.9, rel=5e-4)
+
+
+def test_peak_to_peak_at_the_ends():
+    t = np.linspace(0, 1, 5)
+    assert peak_to_peak(t, np.array([2.0, 1.0, 0.5, 0.0, -1.0])) == 3.0
+    assert peak_to_peak(t, np.array([1.0, 1.0, 1.0, 1.0, 1.0])) == 0.0
+
+
+def test_peak_to_peak_needs_three_samples():
+    with pytest.raises(MeasurementError):
+        peak_to_peak(np.array([0.0, 1.0]), np.array([0.0, 1.0]))

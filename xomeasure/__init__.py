@@ -10,6 +10,7 @@ from .waveform import (
     frequency,
     fundamental,
     interpolate_where,
+    peak_to_peak,
     read_wrdata,
     unwarp_trapezoidal,
 )
@@ -24,6 +25,7 @@ __all__ = [
     "frequency",
     "fundamental",
     "interpolate_where",
+    "peak_to_peak",
     "read_wrdata",
     "unwarp_trapezoidal",
 ]

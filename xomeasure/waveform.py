@@ -139,6 +139,37 @@ def cycle_swings(t, v, freq, start=None):
     return np.array(swings)
 
 
+def _vertex(t, v, index):
+    """Extreme value of the parabola through sample index and its two neighbours.
+
+    A sample at either end, or a parabola whose vertex lies outside its three samples, gives the
+    sample itself.
+    """
+    if index == 0 or index == t.size - 1:
+        return float(v[index])
+    x = t[index - 1:index + 2] - t[index]
+    y = v[index - 1:index + 2]
+    curve, slope, value = np.polyfit(x, y, 2)
+    if curve == 0:
+        return float(y[1])
+    top = -slope / (2 * curve)
+    if not x[0] <= top <= x[2]:
+        return float(y[1])
+    return float(value - slope * slope / (4 * curve))
+
+
+def peak_to_peak(t, v):
+    """Highest minus lowest value, each the vertex of a parabola through the extreme sample and its neighbours.
+
+    The bare samples of a sine at n points a cycle read low by up to (pi/n)^2/2 of its amplitude at
+    each end, 1.2% at 20 points. The parabolas take that to 0.04% at 20 points.
+    """
+    t, v = _check(t, v)
+    if t.size < 3:
+        raise MeasurementError("peak-to-peak needs three or more samples")
+    return _vertex(t, v, int(np.argmax(v))) - _vertex(t, v, int(np.argmin(v)))
+
+
 def envelope_drift(swings, window):
     """Relative change of the mean swing between the first and last tenth of the last window cycles."""
     swings = np.asarray(swings, dtype=float)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from xomeasure import MeasurementError, crossings, duty_cycle, farthest_from, read_wrdata  # noqa: E402
+from xomeasure import MeasurementError, crossings, duty_cycle, farthest_from, peak_to_peak, read_wrdata  # noqa: E402
 
 START = 2e-6
 CYCLES = 10
@@ -21,7 +21,7 @@ def measure(folder, case, vdd):
     if edges.size < CYCLES + 1:
         raise MeasurementError(f"{case}: only {edges.size} CLK edges after {START * 1e6} us")
     inside = (t >= edges[-CYCLES - 1]) & (t <= edges[-1])
-    swing = data["v(xin)"][inside].max() - data["v(xin)"][inside].min()
+    swing = peak_to_peak(t[inside], data["v(xin)"][inside])
     print(f"xin_{case.replace('.', 'p')}_vpp = {swing:.4g}")
     return duty
 

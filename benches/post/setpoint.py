@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from xomeasure import MeasurementError, interpolate_where, read_wrdata  # noqa: E402
+from xomeasure import MeasurementError, interpolate_where, peak_to_peak, read_wrdata  # noqa: E402
 
 STEP = 5e-6
 STEPS = 4
@@ -27,7 +27,7 @@ def main():
         window = (t > end - WINDOW) & (t <= end)
         if not window.any():
             raise MeasurementError(f"no samples in step {k}")
-        swings.append(float(xout[window].max() - xout[window].min()))
+        swings.append(peak_to_peak(t[window], xout[window]))
         levels.append(float(vctl[window].mean()))
         print(f"vctl_step{k}_v = {levels[-1]:.4g}")
 
