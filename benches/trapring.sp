@@ -32,9 +32,10 @@ XTRAPH TH 0 trap_hi scale={tolerance} q={quality}
 RFITL XOUT TL {fit_lo}
 XTRAPL TL 0 trap_lo scale={tolerance} q={quality}
 
-* kick, a 0.2 V pulse of 50 ns with 5 ns edges through 1 kohm and 1 pF
-* Its two edges carry equal and opposite charge, so XOUT's mean does not move.
-VKICK K0 0 pulse(0 0.2 0.5u 5n 5n 50n 1)
+* kick at 0.1 us, a 0.2 V pulse of 50 ns with 5 ns edges through 1 kohm and 1 pF
+* Its two edges carry equal and opposite charge, so XOUT's mean does not move. XOUT holds still from
+* the operating point until the kick, so the kick comes early.
+VKICK K0 0 pulse(0 0.2 0.1u 5n 5n 50n 1)
 RKICK K0 K1 1k
 CKICK K1 XOUT 1p
 
@@ -45,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 
 * high range
-tran 2n 2.8u 0 2n
+tran 2n 2.4u 0 2n
 wrdata ring_hi.dat v(xout)
 
 * low range
@@ -54,7 +55,7 @@ alterparam c0=3.5p
 alterparam fit_hi=1T
 alterparam fit_lo=1m
 reset
-tran 2n 5u 0 2n
+tran 2n 4.6u 0 2n
 wrdata ring_lo.dat v(xout)
 .endc
 .end

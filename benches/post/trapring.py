@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from xomeasure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
-KICK = 0.5e-6
+KICK = 0.1e-6
 
 # early and late windows after the kick, each about eight cycles of the ring
 # A lone ring of Q 36 reads 0.5 over eight cycles, so a trap of Q 40 that the circuit does not
