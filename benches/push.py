@@ -14,11 +14,12 @@ from xomeasure import (  # noqa: E402
     MeasurementError,
     cycle_swings,
     frequency,
+    phase_frequency,
     read_wrdata,
     unwarp_trapezoidal,
 )
 from xomeasure.spice import run_deck, signoff_environment  # noqa: E402
-from xodeck import CRYSTALS, common, motional_arm, released, series_fs  # noqa: E402
+from xodeck import CRYSTALS, TRANSIENT_OPTIONS, common, motional_arm, released, series_fs  # noqa: E402
 from steady import STATE_NETS  # noqa: E402
 
 SUPPLIES = [1.62, 1.8, 1.98]
@@ -71,7 +72,7 @@ ARM = "arm"
 # unwarping over such steps left up to 10 ppm of scatter at T/50 and up to 1.6 ppm at T/100. With
 # equal steps the warping is removed exactly, and T/50 gave the frequencies of T/100 within 0.7 ppm
 # at tt and ss_cold. The state run takes a third fewer Newton iterations.
-UNIFORM_STEPS = "\n.option trtol=1000\n"
+UNIFORM_STEPS = f"\n.option trtol=1000\n{TRANSIENT_OPTIONS}\n"
 
 
 def state_deck(env, key):
@@ -181,49 +182,6 @@ wrdata {tag(key, vdd)}.dat v(xin) v(xout) v(clk)
 
 def tag(key, vdd):
     return f"push_{key}_{round(vdd * 100)}"
-
-
-def window_phase(t, v, reference, low, high):
-    """Phase of v's component at reference over whole cycles from low to high.
-
-    Level and slope are fitted together with the sine, so a ramp of v's level, which a plain
-    Fourier sum would take partly for the sine, leaves the phase alone.
-    """
-    cycles = round((high - low) * reference)
-    grid = np.linspace(low, high, 64 * cycles, endpoint=False)
-    if cycles < 1 or grid[0] < t[0] or grid[-1] > t[-1]:
-        raise MeasurementError("window lies outside the waveform or holds no cycle")
-    angle = 2 * math.pi * reference * grid
-    basis = np.column_stack([np.ones_like(grid), (grid - low) / (high - low), np.cos(angle), np.sin(angle)])
-    _, _, cosine, sine = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)[0]
-    if cosine == 0 and sine == 0:
-        raise MeasurementError(f"no component at {reference:.7g} Hz")
-    return math.atan2(-sine, cosine)
-
-
-def phase_frequency(t, v, reference, start, window):
-    """Frequency of v from the phase of its component near reference, over windows of whole cycles.
-
-    A straight line through the windows' phases gives the offset from reference, so a drift of v's
-    level or amplitude, as the loops settle, hardly moves it. The sine's image at minus its
-    frequency reads an offset of 720 ppm about 0.25 ppm low, so a second pass runs at the first
-    estimate.
-    """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    estimate = reference
-    for _ in range(2):
-        period = 1.0 / estimate
-        count = math.floor((t[-1] - start) / (window * period) + 1e-9)
-        if count < 3:
-            raise MeasurementError(f"only {count} windows of {window} cycles after {start:.4g} s")
-        centres, phases = [], []
-        for k in range(count):
-            low = start + k * window * period
-            centres.append(low + window * period / 2)
-            phases.append(window_phase(t, v, estimate, low, low + window * period))
-        estimate += np.polyfit(centres, np.unwrap(phases), 1)[0] / (2 * math.pi)
-    return estimate
 
 
 def measure(folder, key, vdd):

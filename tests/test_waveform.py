@@ -14,6 +14,7 @@ from xomeasure import (
     fundamental,
     interpolate_where,
     peak_to_peak,
+    phase_frequency,
     read_wrdata,
 )
 
@@ -185,3 +186,24 @@ def test_peak_to_peak_at_the_ends():
 def test_peak_to_peak_needs_three_samples():
     with pytest.raises(MeasurementError):
         peak_to_peak(np.array([0.0, 1.0]), np.array([0.0, 1.0]))
+
+
+def drifting_sine(freq, cycles, points=400):
+    """A sine whose level and amplitude drift over the run, as XIN's do while the loops settle."""
+    t = np.linspace(0, cycles / freq, cycles * points + 1)
+    level = 0.8 + 0.05 * t / t[-1]
+    amplitude = 0.4 * (1 + 0.02 * t / t[-1])
+    return t, level + amplitude * np.cos(2 * math.pi * freq * t + 0.3)
+
+
+@pytest.mark.parametrize("offset", [720e-6, -300e-6])
+def test_phase_frequency_of_a_drifting_sine(offset):
+    t, v = drifting_sine(10e6 * (1 + offset), 120)
+    measured = phase_frequency(t, v, 10e6, 20e-7, 10)
+    assert (measured / 10e6 - 1) == pytest.approx(offset, abs=0.1e-6)
+
+
+def test_phase_frequency_needs_three_windows():
+    t, v = drifting_sine(10e6, 25)
+    with pytest.raises(MeasurementError):
+        phase_frequency(t, v, 10e6, 0, 10)
