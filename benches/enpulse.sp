@@ -2,7 +2,9 @@ godpierce_xo EN low for 1 us while oscillating, high range
 .include circuits/godpierce_xo.spice
 .include benches/include/board.inc
 .include $ROOT/benches/include/qualifier_cosim.inc
-.option num_threads=1 method=trap klu
+* KLU and device bypass take a quarter off the run; boot, which resumes later in its run, did not
+* converge with bypass and keeps KLU alone.
+.option num_threads=1 method=trap klu bypass=1
 
 * supplies and pins
 * EN rises at 1 us, falls at 12 us for 1 us, and returns at 13 us, with 5 ns edges.

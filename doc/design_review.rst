@@ -7,7 +7,9 @@ review of the plan. R2-1 to R2-6 come from a second reading of the plan against 
 and were checked here on the circuits as built. R3-1 to R3-6 come from a review of the first circuit,
 and each is covered by a run that CI makes at every corner. R4-1 to R4-5 come from a review of
 the landed macro, and R5-1 to R5-4 from a review of the plan's third-overtone mode with AC runs of
-the landed core.
+the landed core. R6-4 and R6-5 come from a review of the overtone mode as built. Its R6-1 to R6-3,
+the gm window of the overtone mode, its regulation at ss_cold and its loop gain, belong to the
+overtone mode's second design, and their rows stand open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +262,26 @@ the landed core.
      - steady_ovt_hi and steady_ovt_lo at tt (rows trap_swing_*, trap_clk_*, trap_duty_*,
        trap_idd_hi and trap_hold_*); model_overtone at ss_cold (trap_startup_hi and
        trap_startup_lo); the boot_overtone record
+   * - R6-4
+     - The trap bench's AC runs rested on an operating point that it did not print, and at ss_cold
+       the untrapped case converged only by ngspice's transient fallback, to XOUT at 0.88 V
+       against the trapped cases' 0.76 V.
+     - low
+     - The bench wires the top's blocks with the core's supply through a zero-volt source, keeps
+       each AC run's operating point, and starts each one from the control nets' levels and the
+       analog nets of the case before, so every case converges by Newton at the three corners.
+     - trap prints core_ua_* and xout_v_* for each trapped case and untrapped_core_ua_* and
+       untrapped_xout_v_* for the untrapped one, at three corners
+   * - R6-5
+     - CI was over its budget, 32 min 4 s and 181 CPU-minutes, with steady at 18 to 20 minutes a
+       corner, over the 15 minutes of one run.
+     - medium
+     - steady's drive steps end on a zero of the motional current after a long first step and
+       short later ones, and its seeded runs start at the pins' crest, settle 100 cycles and take
+       steps of T/50, timed on XIN's phase. The whole macro's transient runs take KLU (and device
+       bypass where no XSPICE device runs), dcloop finds its operating points by secant steps,
+       noise brackets its sweep, push holds equal steps of T/50, duty and setpoint take steps no
+       finer than their figures need, boot stops at 0.8% between its windows, and the overtone
+       drive window holds five steps so that it lands on R3 the first time.
+     - .ci/run prints its wall and CPU time; the datasheet's run-time table gives each bench's
+       minutes at each corner from the clean-clone run

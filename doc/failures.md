@@ -367,3 +367,85 @@ and 0.681 Vpp against R3 = 120 ohm (steady_ovt_hi at ss_cold), so the swing woul
 Vpp, under the row's 0.6 Vpp, and the model's swing ends at 0.52 Vpp. At full current the core's
 large-signal transconductance falls to R3 at that swing, and the fifth overtone's row caps its
 small-signal level. The row stays open in signoff/pending.
+
+## Seeded runs that started off their regulated point
+
+steady's seeded runs took the loop's nets from each drive step's mean over its last ten cycles and
+started the pins at their means, with C1 charged to the crest of the motional current. The pins
+then carried their swing as a DC step into every coupling capacitor, which XIN loses only through
+1 Mohm into 25 pF, and VSEED's 10 ns release rang the arm at sinc(w r / 2) of the seed's current,
+98.4% at 10 MHz. The high range at tt started 3.5% under its regulated swing, the loop answered
+with up to 69.4 uA of supply current, and after 450 settling cycles the hold still read 0.69% and
+idd_hi 68.97 uA (steady at tt, schematic with xo_core and xo_peak extracted). Each drive step now
+ends on a zero of the motional current, the seed takes every coupling node at that instant with C1
+at its crest, and VSEED falls in 1 ns. The crystal's other arms and an overtone crystal's trap,
+whose DC block the operating point would charge to XOUT's crest, start where they stand at the
+pins' crest. The high range now starts within 0.2% of its swing, and after 100 settling cycles the
+hold reads 0.17% and idd_hi 65.24 uA, of which 62.83 uA is analog, beside the drive steps' 63.53 uA
+at the regulated point (steady at tt). Without the trap's seed the overtone high range started at
+1.18 Vpp and drifted 8.3% over its hold.
+
+## steady over the time of one run
+
+steady ran 18 to 20 minutes a corner in CI, over the 15 minutes of one run (R6-5). Its drive steps
+lasted 500 (high) and 350 (low) cycles with ramps over 40% of each, and its seeded runs 950 cycles
+at T/100. The first drive step now ramps over 150 or 100 cycles and settles for 200 or 150 more,
+the later steps ramp over 20 cycles and last 200 or 150, and the seeded run settles for 100 cycles
+before its 500-cycle hold at T/50. CLK's edges fall between steps of T/50, where they read the
+frequency to about 20 ppm over 500 cycles, so the seeded frequency is now timed on XIN's phase, as
+push does, and CLK must give one pulse a cycle. The whole macro's transient runs take KLU and
+ngspice's device bypass, which cut a drive run's time by a third, while the swings and levels of a
+10 us drive run agreed within 0.01% with the default solver's. Over a whole steady run at tt the two
+solvers gave the same figures within 0.17% of swing, 0.4 of loop gain and 6.6 ppm of CLK pull.
+steady takes 7.4 minutes at tt with other runs on the machine, where it took 25.
+
+The shorter drive steps read the core's headroom lower, since XOUT's mean has recovered less from
+each step's class-C bias shift when the step ends: 0.200, 0.170 and 0.238 V (high range) at tt,
+ss_cold and ff_hot against 0.233, 0.202 and 0.290 V before, still over the project's 0.15 V. The
+seeded runs' CLK pull moved by +3.5, -26.5 and +5.4 ppm (high range) and -2.2, +5.0 and -18.5
+ppm (low range), within their limits by more than 600 ppm. Both the old and the new seeded runs start
+with XOUT's and XIN's means still settling from the drive steps, with a time constant near 40 us,
+and the pull follows XOUT's level by 10 to 15 ppm over such a run.
+
+## Overtone drive windows that moved twice at tt
+
+The overtone high range's first window, centred through the AC run's transfer on 0.76 Vpp
+(0.544 mA at tt), found R3 at 0.43 mA only in its third window, and with its seeded run the bench
+passed its 20 minutes at tt. The overtone mode's loop gain is near 4, so its negative resistance
+moves only about 1.5 times across 16% of drive. The window now holds five steps from 0.84 to 1.16
+of a centre taken at 0.60 Vpp, and brackets R3 in its first window at tt in both ranges.
+
+## Device bypass in boot
+
+ngspice's device bypass took 23% off boot's steps, but the run then failed to converge where it
+resumed at 330 us, so boot, enpulse and wake use KLU alone (boot at tt). boot stops once its swing
+over 5 us lies within 0.8% of that 45 us earlier, checked every 5 us, and reads 0.87% of drift
+over its last 500 cycles against the 1% of the design review's DR-6. Its swing creeps with XOUT's
+servo, whose mean is still 13 mV under its level at 405 us and rises with a time constant of about
+87 us.
+
+## DC sweeps under ngspice's HSPICE mode
+
+signoff runs ngspice with ngbehavior=hsa, under which most points of a DC sweep fall back to gmin
+stepping. noise's 261-point sweep of VCTL took about 74,000 Newton iterations against 1,460
+without it, and dcloop's four 261-point sweeps of VHOLD took 245 s at tt and 493 s at ss_cold.
+dcloop now finds each VHOLD by secant steps on the operating point, within 0.01% of its current,
+and noise brackets the regulated VCTL with a 50 mV sweep before its 5 mV sweep.
+
+## Frequency scatter from refined steps
+
+At T/50 with ngspice's own step control, the steps shrink at CLK's edges differently at each
+supply, and unwarping over such steps left up to 10 ppm of scatter between push's runs (1.6 ppm at
+T/100). push now holds every step at its largest (trtol of 1000), where the warping is removed
+exactly and T/50 gave T/100's frequencies within 0.7 ppm at tt and ss_cold. steady's seeded run
+keeps the step control, since it reads CLK's duty from its edges, and times its frequency on XIN's
+phase over the whole hold.
+
+## Trap bench's untrapped case at ss_cold
+
+Every operating point of the trap bench needed gmin stepping, and at ss_cold the untrapped case
+converged only by ngspice's transient fallback, to XOUT at 0.8795 V against the 0.7597 V of the
+trapped cases (R6-4). The bench now starts each operating point from the control nets' levels with
+EN high and the analog nets of the case before, every operating point converges by Newton at the
+three corners, and each case prints the core's current and XOUT's level. The untrapped real parts
+at ss_cold moved by 1 to 3 ohm.
