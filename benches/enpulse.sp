@@ -2,8 +2,8 @@ godpierce_xo EN low for 1 us while oscillating, high range
 .include circuits/godpierce_xo.spice
 .include benches/include/board.inc
 .include $ROOT/benches/include/qualifier_cosim.inc
-* KLU and device bypass take a quarter off the run; boot, which resumes later in its run, did not
-* converge with bypass and keeps KLU alone.
+* KLU and device bypass take a quarter off the run. boot keeps KLU alone, since with bypass it did
+* not converge where it resumes.
 .option num_threads=1 method=trap klu bypass=1
 
 * supplies and pins

@@ -418,7 +418,8 @@ of a centre taken at 0.60 Vpp, and brackets R3 in its first window at tt in both
 ## Device bypass in boot
 
 ngspice's device bypass took 23% off boot's steps, but the run then failed to converge where it
-resumed at 330 us, so boot, enpulse and wake use KLU alone (boot at tt). boot stops once its swing
+resumed at 330 us, so boot and wake use KLU alone (boot at tt). enpulse, which resumes once near its
+end, converged with bypass at the three corners and moved its cycle counts by at most one cycle. boot stops once its swing
 over 5 us lies within 0.8% of that 45 us earlier, checked every 5 us, and reads 0.87% of drift
 over its last 500 cycles against the 1% of the design review's DR-6. Its swing creeps with XOUT's
 servo, whose mean is still 13 mV under its level at 405 us and rises with a time constant of about
