@@ -46,10 +46,11 @@ overtone mode's second design, and their rows stand open in signoff/pending.
      - Trapezoidal integration shifts an oscillator's frequency by -(w h)^2/12, and Gear damps more
        than the crystal loses.
      - high
-     - Every deck with a crystal uses trapezoidal integration. The seeded frequency run uses steps
-       of T/100 and takes the trapezoidal warping out of the measured frequency over the run's own
-       steps.
-     - tests/test_tank.py reads a lossless tank at T/100 at -329 ppm raw and within 5 ppm unwarped
+     - Every deck with a crystal uses trapezoidal integration. The seeded runs take steps of T/50,
+       time XIN's phase over the hold, and take the trapezoidal warping out of the measured
+       frequency over the run's own steps. push holds equal steps of T/50.
+     - tests/test_tank.py reads a lossless tank at T/100 at -329 ppm raw and at T/50 at about
+       -1313 ppm raw, each within 5 ppm once unwarped
    * - DR-5
      - CLK released 1024 cycles after the first squarer edge comes at tens of millivolts, where
        offsets set the duty.
@@ -180,10 +181,10 @@ overtone mode's second design, and their rows stand open in signoff/pending.
    * - R3-6
      - CI took 42 minutes of wall time and 213 CPU-minutes.
      - medium
-     - steady's seeded run holds RELEASE on and lasts 950 cycles instead of counting the
-       qualifier's 1024, duty's samples last 3 to 4 us with steps of 500 points a cycle, and the
-       enfall record left CI. Drive steps that measure no frequency take steps of T/50, and the
-       command benches run their ranges one after the other.
+     - steady's seeded run holds RELEASE on instead of counting the qualifier's 1024 cycles,
+       duty's samples last 3 to 4 us, and the enfall record left CI. Drive steps that measure no
+       frequency take steps of T/50, and the command benches run their ranges one after the other.
+       R6-5 gives the present runs.
      - .ci/run prints its wall time and CPU time, 24 min 55 s and 120 min 11 s on 8 cores on a
        clean clone with the model, noise, push, qual and flow benches
    * - R4-1

@@ -55,40 +55,44 @@ datasheet (`doc/datasheet.md`) gives every row at every corner with its view and
 | Figure | Worst over the corners | Limit | Run |
 |---|---|---|---|
 | Start-up, EN to CLK release from 1 uV at XOUT, 10 / 5 MHz, model | 2.31 / 2.03 tau (ss_cold) | at most 10 tau | model |
-| Model's regulated swing against the transistors', 10 / 5 MHz | 5.3 / 4.9% (tt) | at most 10% | model |
+| Model's regulated swing against the transistors', 10 / 5 MHz | 5.1 / 4.5% (tt) | at most 10% | model |
 | Amplitude loop phase margin with the servo, 10 / 5 MHz, model | 93.8 / 95.2 deg (ff_hot) | at least 60 deg | model |
 | Negative resistance at full gain, 10 / 5 MHz | 523 / 1139 ohm (ss_cold) | at least 160 / 320 ohm | rneg |
-| Regulated XOUT swing, 10 / 5 MHz | 0.842 / 0.854 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
-| Released CLK above fs, 10 / 5 MHz | 691 to 771 / 369 to 445 ppm | 0 to 2250 / 1714 ppm | steady |
-| Supply current, high range, CLK running, qualifier included | 69.0 uA (tt) | at most 500 uA | steady |
+| Regulated XOUT swing, 10 / 5 MHz | 0.839 / 0.854 Vpp (ss_cold) | 0.6 to 1.2 Vpp | steady |
+| Released CLK above fs, 10 / 5 MHz | 675 to 776 / 365 to 427 ppm | 0 to 2250 / 1714 ppm | steady |
+| Supply current, high range, CLK running, qualifier included | 65.2 uA (tt) | at most 500 uA | steady |
 | CLK duty cycle, 30 mismatch samples a corner | 48.7% (ss_cold and ff_hot) | 45 to 55% | duty |
-| Swing after boot from a seed under 10% of the swing, release 281 us after EN | 0.887 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
+| Swing after boot from a seed under 10% of the swing, release 281 us after EN | 0.884 Vpp (tt) | 0.6 to 1.2 Vpp | boot |
 | XOUT servo phase margin | 65.7 deg (ss_cold) | at least 60 deg | dcloop |
 | Wake, EN to settled bias | 38.7 us (tt) | at most 100 us | wake |
 | Power-down current | 11.0 nA (ff_hot) | at most 200 nA | pdown |
-| Amplitude loop gain, 10 / 5 MHz | 13.9 to 18.7 / 14.3 to 20.5 | 10 to 30 (project) | steady |
+| Amplitude loop gain, 10 / 5 MHz | 14.5 to 20.0 / 14.5 to 21.0 | 10 to 30 (project) | steady |
 | RSTN after a 1 us EN-low pulse; cycles to CLK | 2.65 us; 1061 cycles (ff_hot) | at least 2 us; 1024 (project) | enpulse |
 | Core transconductance at full gain, drawn block alone | 1.545 mS (ff_hot) | at least 0.40 mS (project) | core_gm |
 | Qualifier against its reference model; unknown outputs after reset | 0; 0 of 4500 samples | 0; 0 | qual |
 | Qualifier in the stock OpenROAD flow: route violations; setup / hold slack, 5% derate | 0; 24.28 / 0.21 ns (hold at fast) | 0; at least 0 ns | flow |
 | Phase noise at 10 kHz, 10 MHz, estimate from .noise | -154.5 dBc/Hz (ff_hot) | at most -135 dBc/Hz (stretch) | noise |
-| Pushing from 1.62 to 1.98 V, 10 / 5 MHz | -0.5 to +1.4 / -0.3 to +6.1 ppm | printed (stretch) | push |
+| Pushing from 1.62 to 1.98 V, 10 / 5 MHz | +0.2 to +3.5 / -1.0 to +4.5 ppm | printed (stretch) | push |
 
 The overtone mode, with its trap on the board:
 
 | Figure | Worst over the corners | Limit | Run |
 |---|---|---|---|
 | Negative resistance at the overtone, trap at -10%, nominal, +10%, Q 40 and 30, 10 / 5 MHz | 531.7 / 971.6 ohm (ss_cold) | at least 480 / 960 ohm (project) | trap |
-| Real part at the fundamental, 10 / 5 MHz | 895.5 / 582.9 ohm | at least 0 (project) | trap |
+| Real part at the fundamental, 10 / 5 MHz | 896.2 / 583.1 ohm | at least 0 (project) | trap |
 | Real part at the fifth overtone, 10 / 5 MHz | -142.8 / -324.0 ohm (ff_hot) | at least -166.7 / -333.3 ohm (project) | trap |
 | Servo phase margin and crossover with the trap | 68.1 deg (ss_cold), 44.3 kHz (ff_hot) | at least 60 deg, 35 kHz (project) | dcloop |
 | Wake with the trap | 37.4 us (ss_cold) | at most 100 us (project) | wake |
-| Start-up from EN, 10 / 5 MHz, model | 7.66 / 7.49 tau3 (ss_cold) | at most 10 tau3 (project) | model_overtone |
-| Regulated swing, CLK above fs, duty, supply current, 10 MHz, seeded | 0.732 Vpp, 107 ppm, 49.2%, 135 uA (tt) | 0.6 to 1.2 Vpp, 0 to 250 ppm, 45 to 55%, 500 uA (project) | steady_ovt_hi |
+| Start-up from EN, 10 / 5 MHz, model | 7.65 / 7.49 tau3 (ss_cold) | at most 10 tau3 (project) | model_overtone |
+| Regulated swing, CLK above fs, duty, supply current, 10 MHz, seeded | 0.722 Vpp, 107 ppm, 49.5%, 135 uA (tt) | 0.6 to 1.2 Vpp, 0 to 250 ppm, 45 to 55%, 500 uA (project) | steady_ovt_hi |
 
 What is still open, and why, is listed in `signoff/pending`, which CI prints: one planted slip
-that stays under its limit, the overtone mode's trap rows at five of the six crossings, and its
-seeded runs outside tt, where the high range regulates under 0.6 Vpp at ss_cold.
+that stays under its limit, the overtone mode's trap rows at five of the six crossings, its
+seeded runs outside tt, where the high range regulates under 0.6 Vpp at ss_cold, and its loop
+gain, which no row holds yet.
+
+The clean clone's `.ci/run` on commit edebf2a took 18 min 46 s of wall time and 97 CPU-minutes on 8
+cores, and the datasheet lists each bench's minutes.
 
 ## Getting started
 

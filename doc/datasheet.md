@@ -82,8 +82,10 @@ levels (start_delay_hi_us and start_delay_lo_us, 20.5 and 21.2 us at ss_cold, wi
 after EN). About 1.4 nV of it lands in
 the motional mode, so the envelope grows through some 19 e-folds to the setpoint. The transistor
 run drives the motional current across the pins at 0.95, 1.0 and 1.05 times the model's regulated
-value for 250 (high) or 170 (low) cycles each, as the bench prints them (agree_cycles_hi and agree_cycles_lo), with the loop and servo closed, and reads the swing
-where the negative resistance equals R1. The amplitude loop is linearised at the model's regulated
+value with the loop and servo closed, the first step from rest for 250 (high) or 170 (low) cycles
+and the others for 120 or 80 cycles, as the bench prints them (agree_first_cycles_* and
+agree_cycles_*), and reads the swing where the negative resistance equals R1. A step's swing lies
+within 0.2% of its settled value 100 cycles after a ramp of 5%. The amplitude loop is linearised at the model's regulated
 point. Its envelope obeys tau s u = (aI m + aA u) / R1, where aI and aA are the slopes of the
 model's net negative resistance against the logarithms of the core current and the swing, and m is
 the NMOS mean current. The servo gives m = T b + (1 - T) x I1/I0 u, where T is the share of a
@@ -91,19 +93,19 @@ current into XOUT that the NMOS takes through its gate, from an AC run of the ma
 regulated VCTL (R2-3), and b is the change of the sources' current. The detector, OTA and current
 control close the loop through b.
 
-Figures of the models configuration's `signoff run` in a clean clone's `.ci/run` on commit 3f5688d
+Figures of the models configuration's `signoff run` in a clean clone's `.ci/run` on commit edebf2a
 (model bench, xo_core and xo_peak extracted, the other blocks from their schematics):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| start-up from EN, high / low range | 1.99 / 1.66 tau | 2.31 / 2.03 tau | 1.77 / 1.43 tau |
+| start-up from EN, high / low range | 1.99 / 1.66 tau | 2.31 / 2.03 tau | 1.78 / 1.43 tau |
 | AMPOK, high / low range | 1.79 / 1.56 tau | 2.14 / 1.93 tau | 1.57 / 1.33 tau |
-| regulated swing, model, high / low | 0.841 / 0.858 Vpp | 0.805 / 0.816 Vpp | 0.868 / 0.896 Vpp |
-| regulated swing, transistors, high / low | 0.888 / 0.902 Vpp | 0.842 / 0.854 Vpp | 0.911 / 0.929 Vpp |
-| swing error, high / low | 5.3 / 4.9% | 4.3 / 4.5% | 4.8 / 3.6% |
-| loop phase margin, high / low | 94.5 / 95.8 deg | 96.0 / 97.1 deg | 93.8 / 95.2 deg |
-| loop gain, high / low | 8.0 / 8.6 | 6.9 / 7.3 | 8.6 / 9.4 |
-| loop crossover, high / low | 2.30 / 0.78 kHz | 1.95 / 0.65 kHz | 2.57 / 0.89 kHz |
+| regulated swing, model, high / low | 0.841 / 0.858 Vpp | 0.806 / 0.817 Vpp | 0.867 / 0.896 Vpp |
+| regulated swing, transistors, high / low | 0.885 / 0.899 Vpp | 0.839 / 0.851 Vpp | 0.908 / 0.927 Vpp |
+| swing error, high / low | 5.1 / 4.5% | 4.0 / 4.0% | 4.5 / 3.3% |
+| loop phase margin, high / low | 94.5 / 95.9 deg | 96.0 / 97.1 deg | 93.8 / 95.2 deg |
+| loop gain, high / low | 8.0 / 8.6 | 6.9 / 7.3 | 8.7 / 9.4 |
+| loop crossover, high / low | 2.30 / 0.78 kHz | 1.93 / 0.65 kHz | 2.59 / 0.89 kHz |
 
 ![Model start-up from 1 uV at ss_cold](model_startup.png)
 
@@ -116,15 +118,15 @@ of about 50 mV. The last factor of eight to 0.8 Vpp takes 0.40 tau instead of 0.
 2.14 tau, and the 1026.5 cycles add 0.15 tau. The start-up stays under a quarter of the
 specification's ten tau.
 
-The model's swing is 3.6 to 5.3% under the transistors'. Of that, 1.3 to 2.1% is the transistors'
+The model's swing is 3.3 to 5.1% under the transistors'. Of that, 1.4 to 2.0% is the transistors'
 waveform: their peak-to-peak swing lies that much above twice their fundamental, while the
-model's XOUT carries only the fundamental. The rest, 1.8 to 3.8% of the fundamental, is not traced
+model's XOUT carries only the fundamental. The rest, 1.7 to 3.6% of the fundamental, is not traced
 to one part. The fits of the OTA and of the current control lie within 4.9% and 3.9% of their
 spans, and the detector's straight line is taken through the three amplitudes nearest the
 setpoint.
 
-The model's loop gain (6.9 to 9.4) is the DC gain of the linearised loop. steady's loop gain (13.9
-to 20.5) is a different quantity, the secant slope of the net negative resistance between drive
+The model's loop gain (6.9 to 9.4) is the DC gain of the linearised loop. steady's loop gain (14.5
+to 21.0) is a different quantity, the secant slope of the net negative resistance between drive
 steps 8% apart. A change of the core's gross negative resistance moves the net one by the ratio of
 the gross value to R1 (1.2 to 1.4 here), so steady's figure reads higher.
 
@@ -205,7 +207,7 @@ DC block.
    and Cb much larger than C_X. Estimated from the pins' capacitances at tt, it sits at about
    0.75 fs in the high range and 0.83 fs in the low range. The trapring bench reads the ring of
    the trap and the pins after a kick at 7.71 MHz (high range) and 4.44 MHz (low range), with the
-   trap at -10% (trapring at tt, in the `.ci/run` on commit 3f5688d).
+   trap at -10% (trapring at tt, in the `.ci/run` on commit edebf2a).
 2. At the overtone the trap leaves C2eff = C2 - 1 / (w^2 L - 1 / Cb) on XOUT, and the core's
    negative resistance is about gm C1 C2eff / (w^2 (C1 C2eff + C0' (C1 + C2eff))^2). C2eff is
    small at the overtone and larger at the fifth, which favours the overtone.
@@ -246,19 +248,23 @@ from their schematics, the model for start-up). The results table below gives ev
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
 | negative resistance at the overtone, high / low | 566 / 1184 ohm | 532 / 972 ohm | 510 / 1004 ohm | at least 480 / 960 ohm | trap |
-| real part at the fundamental, high / low | 915 / 604 ohm | 918 / 583 ohm | 896 / 620 ohm | at least 0 | trap |
+| real part at the fundamental, high / low | 915 / 605 ohm | 918 / 583 ohm | 896 / 620 ohm | at least 0 | trap |
 | real part at the fifth overtone, high / low | -123 / -276 ohm | -110 / -233 ohm | -143 / -324 ohm | at least -166.7 / -333.3 ohm | trap |
 | ring after a kick without the crystal, late against early, high / low | 0.0003 / 0.019 | 0.0007 / 0.030 | 0.0001 / 0.009 | at most 0.5 | trapring |
 | servo phase margin and crossover | 73.0 deg, 47.7 kHz | 68.1 deg, 50.5 kHz | 79.3 deg, 44.3 kHz | at least 60 deg, 35 kHz | dcloop |
 | wake | 30.3 us | 37.4 us | 32.7 us | at most 100 us | wake |
-| start-up from EN, model, high / low | | 7.66 / 7.49 tau3 | | at most 10 tau3 | model_overtone |
-| regulated swing, high / low | 0.732 / 0.792 Vpp | | | 0.6 to 1.2 Vpp | steady_ovt_hi, steady_ovt_lo |
+| start-up from EN, model, high / low | | 7.65 / 7.49 tau3 | | at most 10 tau3 | model_overtone |
+| regulated swing, high / low | 0.722 / 0.793 Vpp | | | 0.6 to 1.2 Vpp | steady_ovt_hi, steady_ovt_lo |
 | CLK above the overtone's fs, high / low | 107 / 48 ppm | | | 0 to 250 / 190 ppm | steady_ovt_hi, steady_ovt_lo |
-| CLK duty, high / low | 49.2 / 49.5% | | | 45 to 55% | steady_ovt_hi, steady_ovt_lo |
+| CLK duty, high / low | 49.5 / 49.7% | | | 45 to 55% | steady_ovt_hi, steady_ovt_lo |
 | supply current, high range, qualifier included | 135 uA | | | at most 500 uA | steady_ovt_hi |
-| envelope drift over 500 cycles, high / low | 0.14 / 0.12% | | | -1 to 1% | steady_ovt_hi, steady_ovt_lo |
+| envelope drift over 500 cycles, high / low | 0.57 / 0.26% | | | -1 to 1% | steady_ovt_hi, steady_ovt_lo |
 
-The seeded overtone runs hold their rows at tt only, for CI time. Outside CI, steady_ovt_hi at
+The seeded overtone runs hold their rows at tt only. Their drift reads higher than the
+fundamental crystals', because the overtone mode's envelope settles with 2 L / R3 over one plus
+its loop gain of about 4, near 420 us, while XOUT's and XIN's means still rise from the drive
+steps' levels over the hold and the core works close to its headroom (0.12 to 0.18 V on the drive
+steps). Outside CI, steady_ovt_hi at
 ff_hot (`signoff sim`, on the circuits before the amplitude comparator, which the seeded run does
 not use since it holds RELEASE from the bench) read 0.813 Vpp, 116 ppm, 49.3%, 124.8 uA and 0.11%
 of drift. At ss_cold the high range has no regulated point at or above 0.6 Vpp: its drive steps
@@ -276,7 +282,7 @@ an inductor, from 1 uV at XOUT. The pins' Y parameters are the macro's own, with
 which the deck adds as a part. AMPOK comes from the detector's difference VPK - VREF against the
 amplitude comparator's trip from the OTA run. The run takes 20 steps a cycle, which reads the
 frequency 0.8% low and slows the envelope by about 2.5%, and counts from EN as the fundamental
-model does. The rows are at ss_cold, where the model releases on the overtone after 7.66 tau3 (high range) and 7.49 tau3 (low range), at 9.91 and 4.96 MHz.
+model does. The rows are at ss_cold, where the model releases on the overtone after 7.65 tau3 (high range) and 7.49 tau3 (low range), at 9.91 and 4.96 MHz.
 
 ### Without the trap
 
@@ -312,88 +318,88 @@ table holds the worst of each.
 <!-- begin results: generated by scripts/results.py from build/signoff/*/spec/values.csv -->
 | Row | Run | View | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| agree_hi | model | model | at most 10 | % | 5.299 | 4.342 | 4.763 |
-| agree_lo | model | model | at most 10 | % | 4.909 | 4.452 | 3.582 |
+| agree_hi | model | model | at most 10 | % | 5.056 | 4 | 4.503 |
+| agree_lo | model | model | at most 10 | % | 4.535 | 3.986 | 3.289 |
 | ampok_start | wake | transistors | at most 0.1 | V | 4.245e-05 | 3.963e-05 | 3.947e-05 |
-| boot_hi | boot | transistors | 0.6 to 1.2 | Vpp | 0.8866 |  |  |
+| boot_hi | boot | transistors | 0.6 to 1.2 | Vpp | 0.8843 |  |  |
 | clk_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1071 | 1127 | 1061 |
 | clk_quiet_wake | wake | transistors | at most 0.1 | V | 6.182e-05 | 0.000121 | 0.0001972 |
-| core_headroom_hi | steady | transistors | at least 0.15 | V | 0.2328 | 0.2019 | 0.2904 |
-| core_headroom_lo | steady | transistors | at least 0.15 | V | 0.255 | 0.2166 | 0.2513 |
+| core_headroom_hi | steady | transistors | at least 0.15 | V | 0.1985 | 0.1698 | 0.2384 |
+| core_headroom_lo | steady | transistors | at least 0.15 | V | 0.2255 | 0.1931 | 0.2279 |
 | detector_coupling | peak_transfer | transistors | 0.5 to 1 | MHz | 0.7029 | 0.5798 | 0.8726 |
 | detector_pole | peak_transfer | transistors | at least 70 | kHz | 106.5 | 114 | 103.2 |
 | detector_setpoint | peak_transfer | transistors | 0.6 to 1.2 | Vpp | 0.878 | 0.8929 | 0.8574 |
-| duty_hi | duty | transistors | 45 to 55 | % | 48.74 to 50.41 | 48.7 to 50.29 | 48.69 to 50.4 |
-| duty_lo | duty | transistors | 45 to 55 | % | 48.98 to 50.53 | 49.19 to 50.67 | 48.93 to 50.5 |
+| duty_hi | duty | transistors | 45 to 55 | % | 48.77 to 50.44 | 48.72 to 50.31 | 48.67 to 50.39 |
+| duty_lo | duty | transistors | 45 to 55 | % | 48.99 to 50.5 | 49.19 to 50.66 | 48.92 to 50.48 |
 | flow_hold_fast | flow | logic | at least 0 | ns | 0.2059 |  |  |
 | flow_hold_slow | flow | logic | at least 0 | ns | 0.6915 |  |  |
 | flow_route | flow | logic | at most 0 |  | 0 |  |  |
 | flow_setup_fast | flow | logic | at least 0 | ns | 24.82 |  |  |
 | flow_setup_slow | flow | logic | at least 0 | ns | 24.28 |  |  |
-| hold_hi | steady | transistors | -1 to 1 | % | 0.693 | 0.7607 | 0.6049 |
-| hold_lo | steady | transistors | -1 to 1 | % | 0.1335 | 0.207 | 0.1428 |
-| idd_hi | steady | transistors | at most 500 | uA | 68.97 |  |  |
+| hold_hi | steady | transistors | -1 to 1 | % | 0.1725 | 0.2794 | 0.2662 |
+| hold_lo | steady | transistors | -1 to 1 | % | 0.1159 | -0.0487 | 0.08641 |
+| idd_hi | steady | transistors | at most 500 | uA | 65.23 |  |  |
 | ipd | pdown | transistors | at most 200 | nA |  |  | 11 |
-| loop_crossover_hi | steady | transistors | at most 7 | kHz | 4.235 | 3.153 | 3.482 |
-| loop_crossover_lo | steady | transistors | at most 7 | kHz | 1.546 | 1.075 | 1.356 |
-| loop_gain_hi | steady | transistors | 10 to 30 |  | 18.72 | 13.94 | 15.39 |
-| loop_gain_lo | steady | transistors | 10 to 30 |  | 20.49 | 14.25 | 17.98 |
-| loop_hi | model | model | at least 60 | deg | 94.54 | 95.95 | 93.83 |
-| loop_lo | model | model | at least 60 | deg | 95.83 | 97.08 | 95.23 |
-| main_hi | steady | transistors | 0 to 2250 | ppm | 717.9 | 690.6 | 770.8 |
-| main_lo | steady | transistors | 0 to 1714 | ppm | 396.9 | 369.2 | 445.4 |
+| loop_crossover_hi | steady | transistors | at most 7 | kHz | 4.521 | 3.291 | 3.367 |
+| loop_crossover_lo | steady | transistors | at most 7 | kHz | 1.58 | 1.095 | 1.375 |
+| loop_gain_hi | steady | transistors | 10 to 30 |  | 19.98 | 14.55 | 14.88 |
+| loop_gain_lo | steady | transistors | 10 to 30 |  | 20.95 | 14.51 | 18.23 |
+| loop_hi | model | model | at least 60 | deg | 94.49 | 96.02 | 93.76 |
+| loop_lo | model | model | at least 60 | deg | 95.85 | 97.09 | 95.24 |
+| main_hi | steady | transistors | 0 to 2250 | ppm | 721.4 | 674.8 | 776.2 |
+| main_lo | steady | transistors | 0 to 1714 | ppm | 394.7 | 364.8 | 426.9 |
 | ota_headroom_regulated | ota_headroom | transistors | at least 0 | mV | 155.6 | 186.4 | 128.4 |
 | ota_headroom_top | ota_headroom | transistors | at least 0 | mV | 270.2 | 297.7 | 247.4 |
 | ota_pole | ota_headroom | transistors | at least 42 | kHz | 106.9 | 94.43 | 126.9 |
 | overtone_hi | rneg | transistors | at least -360 | ohm | -66.68 | -60.62 | -72.17 |
 | overtone_lo | rneg | transistors | at least -720 | ohm | -147.4 | -130.6 | -163.4 |
 | pnoise_hi | noise | transistors | at most -135, stretch | dBc/Hz | -154.8 | -154.8 | -154.5 |
-| pushing_hi | push | transistors | printed, stretch | ppm | -0.5035 | 0.5506 | 1.369 |
-| pushing_lo | push | transistors | printed, stretch | ppm | 0.08865 | -0.3299 | 6.133 |
+| pushing_hi | push | transistors | printed, stretch | ppm | 2.116 | 0.1628 | 3.463 |
+| pushing_lo | push | transistors | printed, stretch | ppm | 1.574 | -0.9715 | 4.542 |
 | qual_bench | qual | logic | at most 0 |  | 0 |  |  |
 | qual_reset | qual | logic | at most 0 |  | 0 |  |  |
 | ready_quiet_pdown | pdown | transistors | at most 0.1 | V | 5.511e-09 | 4.38e-09 | 3.516e-07 |
 | ready_quiet_pulse | enpulse | transistors | at least 1024 | cycles | 1070 | 1127 | 1060 |
-| ready_quiet_wake | wake | transistors | at most 0.1 | V | 8.004e-07 | 4.98e-07 | 7.465e-07 |
+| ready_quiet_wake | wake | transistors | at most 0.1 | V | 8.037e-07 | 4.958e-07 | 9.903e-07 |
 | release_on_ramp | qual_power | transistors | at most 0 |  | 0 | 0 | 0 |
-| release_swing | boot | transistors | at least 0.6 | Vpp | 0.8572 |  |  |
+| release_swing | boot | transistors | at least 0.6 | Vpp | 0.8569 |  |  |
 | rneg_hi | rneg | transistors | at least 160 | ohm | 561.4 | 522.7 | 593.2 |
 | rneg_lo | rneg | transistors | at least 320 | ohm | 1261 | 1139 | 1368 |
 | rstn_after_pulse | enpulse | transistors | at least 2 | us | 3.422 | 4.238 | 2.647 |
 | servo | dcloop | transistors | at least 60 | deg | 73.51 | 65.67 | 81.08 |
-| servo_crossover | dcloop | transistors | at least 35 | kHz | 56.11 | 60.52 | 52.4 |
-| setpoint_match | setpoint | transistors | 0.6 to 1.2 | Vpp | 0.8308 to 0.9357 | 0.8241 to 0.945 | 0.8239 to 0.9127 |
-| setpoint_spread | setpoint | transistors | at most 0.04 (sigma/mean) |  | 0.02869 | 0.03344 | 0.02602 |
+| servo_crossover | dcloop | transistors | at least 35 | kHz | 56.1 | 60.52 | 52.4 |
+| setpoint_match | setpoint | transistors | 0.6 to 1.2 | Vpp | 0.8323 to 0.9357 | 0.824 to 0.9456 | 0.8249 to 0.9135 |
+| setpoint_spread | setpoint | transistors | at most 0.04 (sigma/mean) |  | 0.02859 | 0.03335 | 0.02598 |
 | squarer_bias | duty | transistors | -10 to 10 (3sigma) | mV | -6.38 to 5.479 | -6.684 to 5.716 | -6.193 to 5.339 |
 | startup_hi | model | model | at most 10 | tau |  | 2.311 |  |
-| startup_lo | model | model | at most 10 | tau |  | 2.033 |  |
-| swing_hi | steady | transistors | 0.6 to 1.2 | Vpp | 0.8885 | 0.8418 | 0.9115 |
-| swing_lo | steady | transistors | 0.6 to 1.2 | Vpp | 0.9018 | 0.8542 | 0.9291 |
-| trap_clk_hi | steady_ovt_hi | transistors | 0 to 250 | ppm | 106.6 |  |  |
-| trap_clk_lo | steady_ovt_lo | transistors | 0 to 190 | ppm | 48.23 |  |  |
-| trap_duty_hi | steady_ovt_hi | transistors | 45 to 55 | % | 49.21 |  |  |
-| trap_duty_lo | steady_ovt_lo | transistors | 45 to 55 | % | 49.46 |  |  |
+| startup_lo | model | model | at most 10 | tau |  | 2.032 |  |
+| swing_hi | steady | transistors | 0.6 to 1.2 | Vpp | 0.8875 | 0.8392 | 0.9082 |
+| swing_lo | steady | transistors | 0.6 to 1.2 | Vpp | 0.901 | 0.8536 | 0.9279 |
+| trap_clk_hi | steady_ovt_hi | transistors | 0 to 250 | ppm | 107.2 |  |  |
+| trap_clk_lo | steady_ovt_lo | transistors | 0 to 190 | ppm | 48.53 |  |  |
+| trap_duty_hi | steady_ovt_hi | transistors | 45 to 55 | % | 49.46 |  |  |
+| trap_duty_lo | steady_ovt_lo | transistors | 45 to 55 | % | 49.73 |  |  |
 | trap_fifth_hi | trap | transistors | at least -166.7 | ohm | -123.3 | -109.7 | -142.8 |
-| trap_fifth_lo | trap | transistors | at least -333.3 | ohm | -276.4 | -233.2 | -324 |
-| trap_fundamental_hi | trap | transistors | at least 0 | ohm | 914.7 | 918 | 895.5 |
-| trap_fundamental_lo | trap | transistors | at least 0 | ohm | 604.4 | 582.9 | 619.8 |
-| trap_hold_hi | steady_ovt_hi | transistors | -1 to 1 | % | 0.1405 |  |  |
-| trap_hold_lo | steady_ovt_lo | transistors | -1 to 1 | % | 0.1161 |  |  |
-| trap_idd_hi | steady_ovt_hi | transistors | at most 500 | uA | 135.1 |  |  |
-| trap_overtone_hi | trap | transistors | at least 480 | ohm | 566.2 | 531.7 | 510.4 |
+| trap_fifth_lo | trap | transistors | at least -333.3 | ohm | -276.5 | -233.3 | -324 |
+| trap_fundamental_hi | trap | transistors | at least 0 | ohm | 915 | 917.7 | 896.2 |
+| trap_fundamental_lo | trap | transistors | at least 0 | ohm | 604.6 | 583.1 | 619.8 |
+| trap_hold_hi | steady_ovt_hi | transistors | -1 to 1 | % | 0.5719 |  |  |
+| trap_hold_lo | steady_ovt_lo | transistors | -1 to 1 | % | 0.2597 |  |  |
+| trap_idd_hi | steady_ovt_hi | transistors | at most 500 | uA | 135.4 |  |  |
+| trap_overtone_hi | trap | transistors | at least 480 | ohm | 566.2 | 531.7 | 509.8 |
 | trap_overtone_lo | trap | transistors | at least 960 | ohm | 1184 | 971.6 | 1004 |
-| trap_ring_hi | trapring | transistors | at most 0.5 |  | 0.000308 | 0.0007389 | 0.0001206 |
+| trap_ring_hi | trapring | transistors | at most 0.5 |  | 0.000308 | 0.0007389 | 0.0001205 |
 | trap_ring_lo | trapring | transistors | at most 0.5 |  | 0.01857 | 0.02956 | 0.0088 |
 | trap_servo | dcloop | transistors | at least 60 | deg | 72.96 | 68.05 | 79.26 |
 | trap_servo_crossover | dcloop | transistors | at least 35 | kHz | 47.72 | 50.51 | 44.28 |
-| trap_startup_hi | model_overtone | model | at most 10 | tau |  | 7.657 |  |
-| trap_startup_lo | model_overtone | model | at most 10 | tau |  | 7.49 |  |
-| trap_swing_hi | steady_ovt_hi | transistors | 0.6 to 1.2 | Vpp | 0.7319 |  |  |
-| trap_swing_lo | steady_ovt_lo | transistors | 0.6 to 1.2 | Vpp | 0.7918 |  |  |
-| trap_wake | wake | transistors | at most 100 | us | 30.25 | 37.38 | 32.68 |
-| vctl_start | wake | transistors | at most 0.2 | V | 0.07757 | 0.05306 | 0.1806 |
-| wake | wake | transistors | at most 100 | us | 38.74 | 20.75 | 38.46 |
-| xin_floor | boot | transistors | at least 0 | V | 0.388 |  |  |
+| trap_startup_hi | model_overtone | model | at most 10 | tau |  | 7.652 |  |
+| trap_startup_lo | model_overtone | model | at most 10 | tau |  | 7.492 |  |
+| trap_swing_hi | steady_ovt_hi | transistors | 0.6 to 1.2 | Vpp | 0.7219 |  |  |
+| trap_swing_lo | steady_ovt_lo | transistors | 0.6 to 1.2 | Vpp | 0.7935 |  |  |
+| trap_wake | wake | transistors | at most 100 | us | 30.26 | 37.38 | 32.68 |
+| vctl_start | wake | transistors | at most 0.2 | V | 0.07757 | 0.05306 | 0.1802 |
+| wake | wake | transistors | at most 100 | us | 38.69 | 20.7 | 38.41 |
+| xin_floor | boot | transistors | at least 0 | V | 0.3881 |  |  |
 | xo_core: core_gm_hi | core_gm | extracted | at least 0.4 | mS | 1.621 | 1.697 | 1.545 |
 | xo_peak: detector_setpoint | peak_transfer | extracted | 0.6 to 1.2 | Vpp | 0.878 | 0.8929 | 0.8574 |
 <!-- end results -->
@@ -402,17 +408,21 @@ table holds the worst of each.
 
 ![Negative resistance against swing with the loop closed, from the steady drive steps](rneg_swing.png)
 
-Boot at tt (boot bench in the `.ci/run`, xo_core and xo_peak extracted, high range, crystal seeded
-at 55 V on C1, under a tenth of the regulated swing) releases CLK 281 us after EN with XOUT at
-0.857 Vpp, and settles at 0.887 Vpp with 0.57% of drift over its last 500 cycles, where the run
-stops at 410 us. AMPOK rose once, and CLK was released only once XOUT had reached 0.857 Vpp. XIN's
-lowest level after release is 0.39 V. The last tenth of the swing settles with a time constant of
-about 50 us, the motional time constant over one plus the loop gain.
+Boot at tt (boot bench in the `.ci/run` on commit edebf2a, xo_core and xo_peak extracted, high
+range, crystal seeded at 55 V on C1, under a tenth of the regulated swing) releases CLK 281 us
+after EN with XOUT at 0.857 Vpp, and settles at 0.884 Vpp with 0.87% of drift over its last 500
+cycles, where the run stops at 385 us. AMPOK rose once, and CLK was released only once XOUT had
+reached 0.857 Vpp. XIN's lowest level after release is 0.39 V. The last tenth of the swing creeps
+with XOUT's servo. In a boot run to 410 us at tt, XOUT's mean still lay 13 mV under its level at
+405 us and rose with a time constant of about 87 us, so the run stops within the design review's
+1% of drift over 500 cycles rather than waiting for the servo.
 
-The amplitude loop's gain, read from the steady drive steps on either side of R1, is 13.9 to 18.7
-in the high range and 14.3 to 20.5 in the low range over the three corners. Its crossover is at
-most 4.24 kHz, against detector and OTA poles of at least 94 kHz and a servo crossover of at least
-52 kHz. The core's headroom on the drive steps is at least 0.202 V (ss_cold, high range).
+The amplitude loop's gain, read from the steady drive steps on either side of R1, is 14.5 to 20.0
+in the high range and 14.5 to 21.0 in the low range over the three corners. Its crossover is at
+most 4.52 kHz, against detector and OTA poles of at least 94 kHz and a servo crossover of at least
+52 kHz. The core's headroom on the drive steps is at least 0.170 V (ss_cold, high range). The
+drive steps end before XOUT's mean has recovered from each step's class-C bias shift, so the
+headroom reads lower there than it stands with the loop settled.
 
 While RSTN is low after EN, VCTL stays within 53 to 181 mV of VDD over the corners (wake). The
 core's own bench puts its 98% full-current point 81, 222 and 345 mV below VDD at ss_cold, tt and
@@ -432,22 +442,23 @@ flicker term is taken: counting all of XOUT's noise current at 10 kHz against th
 upconverted gives about -122 dBc/Hz at tt, which would miss the -135 dBc/Hz of the row.
 
 The push bench runs the whole circuit, seeded from one state run at 1.8 V, at 1.62, 1.8 and
-1.98 V with equal steps and cycle counts, and times XIN's fundamental while checking that CLK
-gives one pulse a cycle. Pushing from 1.62 to 1.98 V is -0.5 to +1.4 ppm in the high range and
--0.3 to +6.1 ppm in the low range over the three corners (push bench in the `.ci/run` on commit
-3f5688d, xo_core and xo_peak extracted, the other blocks from their schematics). The short runs
-leave the crystal's envelope unsettled, so these figures resolve pushing to a few ppm, and the
-low range's 6.1 ppm at ff_hot sits at that resolution's edge.
+1.98 V with equal steps of T/50 and equal cycle counts, and times XIN's fundamental while checking
+that CLK gives one pulse a cycle. Pushing from 1.62 to 1.98 V is +0.2 to +3.5 ppm in the high
+range and -1.0 to +4.5 ppm in the low range over the three corners (push bench in the `.ci/run` on
+commit edebf2a, xo_core and xo_peak extracted, the other blocks from their schematics). The short
+runs leave the crystal's envelope unsettled, so these figures resolve pushing to about 3 ppm. At
+tt, runs of 450 (high) and 300 (low) cycles gave -1.1 and -0.6 ppm, where the bench then gave 1.2
+and 0.3 ppm on the same circuits.
 
 ### Mismatch
 
-From the `.ci/run` on commit 3f5688d, with the estimated wire loads of every schematic block.
+From the `.ci/run` on commit edebf2a, with the estimated wire loads of every schematic block.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| CLK duty, 10 MHz, 30 samples | 48.74 to 50.41% | 48.70 to 50.29% | 48.69 to 50.40% | duty |
+| CLK duty, 10 MHz, 30 samples | 48.77 to 50.44% | 48.72 to 50.31% | 48.67 to 50.39% | duty |
 | First inverter's trip point against the replica's, mean and 3 sigma | -6.4 to 5.5 mV | -6.7 to 5.7 mV | -6.2 to 5.3 mV | duty |
-| Swing that puts VCTL at 0.75 V, 30 samples | 0.831 to 0.936 Vpp | 0.824 to 0.945 Vpp | 0.824 to 0.913 Vpp | setpoint |
+| Swing that puts VCTL at 0.75 V, 30 samples | 0.832 to 0.936 Vpp | 0.824 to 0.946 Vpp | 0.825 to 0.914 Vpp | setpoint |
 | Its spread, sigma over mean | 2.9% | 3.3% | 2.6% | setpoint |
 
 The setpoint's spread gathers the setpoint drop (an NB-unit current through a poly resistor chain),
@@ -505,34 +516,47 @@ its build. Figures are from the `signoff run` in `.ci/run`.
 
 ### Run times
 
-The clean clone's `.ci/run` on commit 3f5688d, on 8 cores with the boot_overtone record running
-beside it for its first 25 minutes, took 40 min 49 s of wall time and 187 CPU-minutes. That is
-over the aim of 30 minutes and 150 CPU-minutes. Each bench's minutes at each corner, from the
-first to the last file of its run folder, with every core busy:
+The clean clone's `.ci/run` on commit edebf2a, on 8 cores with nothing else running, took 18 min
+46 s of wall time and 96 min 42 s of CPU time, against the aim of 25 minutes and 120 CPU-minutes.
+Of the wall time, the godpierce_xo configuration's benches took 842 s, its planted faults 224 s,
+and the configurations of xo_core and xo_peak under a minute each. Each bench's minutes at each corner,
+from the first to the last file of its run folder, with the mismatch samples added up and every
+core busy:
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| steady | 19.7 | 19.5 | 19.5 |
-| steady_ovt_hi | 13.0 | | |
-| boot | 11.9 | | |
-| model | 6.1 | 5.8 | 5.8 |
-| dcloop | 3.2 | 6.6 | 2.9 |
-| steady_ovt_lo | 5.9 | | |
-| push | 4.7 | 5.2 | 4.7 |
-| model_overtone | | 3.6 | |
-| trap | 0.7 | 2.9 | 0.8 |
-| enpulse | 2.0 | 2.3 | 2.1 |
-| wake | 1.9 | 1.8 | 1.8 |
-| trapring | 0.9 | 1.4 | 0.9 |
-| qual_power | 1.1 | 1.2 | 1.7 |
-| noise | 0.8 | 1.5 | 0.6 |
+<!-- begin run times: generated by scripts/runtimes.py from build/signoff/godpierce_xo/spec -->
+| Bench | tt | ss_cold | ff_hot | All corners |
+|---|---|---|---|---|
+| steady | 5.8 | 5.7 | 5.6 | 17.1 |
+| model | 3.8 | 3.6 | 3.6 | 11.0 |
+| boot | 10.4 |  |  | 10.4 |
+| duty | 2.4 (30 samples) | 2.4 (30 samples) | 2.6 (30 samples) | 7.4 |
+| setpoint | 2.1 (30 samples) | 2.2 (30 samples) | 1.9 (30 samples) | 6.2 |
+| push | 1.7 | 2.0 | 1.6 | 5.3 |
+| model_overtone |  | 5.1 |  | 5.1 |
+| enpulse | 1.5 | 1.8 | 1.4 | 4.7 |
+| wake | 1.4 | 1.4 | 1.2 | 4.0 |
+| steady_ovt_hi | 4.0 |  |  | 4.0 |
+| steady_ovt_lo | 3.3 |  |  | 3.3 |
+| trapring | 0.7 | 1.0 | 0.6 | 2.3 |
+| peak_transfer | 0.5 | 0.5 | 0.5 | 1.5 |
+| trap | 0.4 | 0.4 | 0.4 | 1.3 |
+| flow | 1.2 |  |  | 1.2 |
+| qual_power | 0.3 | 0.2 | 0.2 | 0.7 |
+| rneg | 0.1 | 0.5 | 0.1 | 0.7 |
+| ota_headroom | 0.2 | 0.3 | 0.2 | 0.7 |
+| dcloop | 0.2 | 0.3 | 0.1 | 0.6 |
+| noise | 0.1 | 0.3 | 0.1 | 0.5 |
+| pdown | 0.1 | 0.2 | 0.2 | 0.5 |
+| qual | 0.0 |  |  | 0.0 |
+| all benches |  |  |  | 88.7 |
+<!-- end run times -->
 
-A second clean clone's `.ci/run`, on commit df58349 with the same circuits and benches and nothing
-else running, took 32 min 4 s of wall time and 181 CPU-minutes, with every row met as before.
-The planted faults took 3 to 5 minutes after the benches. steady_ovt_hi started about 20 minutes in,
-after the benches of the locked rows, and set the wall time, so its rows now come first among the
-project rows. boot and enpulse took a third of their earlier time once they kept ngspice's trtol
-at 7 with the qualifier's bridges (see the design failures), and both stop once their figures can
-be read. The CPU time is still over its aim: steady's three corners take about 59 minutes with
-every core busy, and the overtone mode added about 40. The command benches run their ranges one
-after the other, so each holds one of the cores that signoff counts.
+The longest run is boot at 10.4 minutes, and steady takes 5.6 to 5.8 minutes a corner for both of
+its ranges, which stay in one bench since the locked rows name steady's figures of each range. Of
+the planted faults, ota_inputs_swapped reruns the model at ss_cold in 3.7 minutes and
+overtone_xin_return the trap bench at three corners in 2.1 minutes. A clean clone's run on commit
+df58349, with the earlier benches, took 32 min 4 s and 181 CPU-minutes, with steady at about 20
+minutes a corner. The changes behind the difference are in the design failures (steady over the
+time of one run, seeded runs that started off their regulated point, device bypass in boot, DC
+sweeps under ngspice's HSPICE mode, frequency scatter from refined steps). The command benches run
+their ranges one after the other, so each holds one of the cores that signoff counts.

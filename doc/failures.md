@@ -383,7 +383,11 @@ whose DC block the operating point would charge to XOUT's crest, start where the
 pins' crest. The high range now starts within 0.2% of its swing, and after 100 settling cycles the
 hold reads 0.17% and idd_hi 65.24 uA, of which 62.83 uA is analog, beside the drive steps' 63.53 uA
 at the regulated point (steady at tt). Without the trap's seed the overtone high range started at
-1.18 Vpp and drifted 8.3% over its hold.
+1.18 Vpp and drifted 8.3% over its hold. With it, the overtone seeded runs read 0.57% (high) and
+0.26% (low) of drift at tt, against 0.14% and 0.12% after 450 settling cycles before (clean-clone
+runs on commits edebf2a and 3f5688d). Their envelope settles with 2 L / R3 over one plus a loop
+gain of about 4, near 420 us, and XOUT's and XIN's means still rise from the drive steps' levels
+through the hold, while the core works within 0.12 to 0.18 V of its headroom.
 
 ## steady over the time of one run
 
@@ -397,15 +401,18 @@ push does, and CLK must give one pulse a cycle. The whole macro's transient runs
 ngspice's device bypass, which cut a drive run's time by a third, while the swings and levels of a
 10 us drive run agreed within 0.01% with the default solver's. Over a whole steady run at tt the two
 solvers gave the same figures within 0.17% of swing, 0.4 of loop gain and 6.6 ppm of CLK pull.
-steady takes 7.4 minutes at tt with other runs on the machine, where it took 25.
+steady took 7.4 minutes at tt with other runs on the machine, where it had taken 25, and 5.6 to
+5.8 minutes a corner in the clean clone's `.ci/run` on commit edebf2a, against 19.5 to 19.7 in the
+one on commit 3f5688d.
 
 The shorter drive steps read the core's headroom lower, since XOUT's mean has recovered less from
-each step's class-C bias shift when the step ends: 0.200, 0.170 and 0.238 V (high range) at tt,
+each step's class-C bias shift when the step ends: 0.199, 0.170 and 0.238 V (high range) at tt,
 ss_cold and ff_hot against 0.233, 0.202 and 0.290 V before, still over the project's 0.15 V. The
-seeded runs' CLK pull moved by +3.5, -26.5 and +5.4 ppm (high range) and -2.2, +5.0 and -18.5
-ppm (low range), within their limits by more than 600 ppm. Both the old and the new seeded runs start
-with XOUT's and XIN's means still settling from the drive steps, with a time constant near 40 us,
-and the pull follows XOUT's level by 10 to 15 ppm over such a run.
+seeded runs' CLK pull moved by +3.5, -15.8 and +5.4 ppm (high range) and -2.2, -4.4 and -18.5
+ppm (low range), within their limits by more than 600 ppm (both from the two clean-clone runs).
+Both the old and the new seeded runs start with XOUT's and XIN's means still settling from the
+drive steps, with a time constant near 40 us, and the pull follows XOUT's level by 10 to 15 ppm
+over such a run (steady at tt, a seeded run of 1000 cycles).
 
 ## Overtone drive windows that moved twice at tt
 
@@ -418,12 +425,12 @@ of a centre taken at 0.60 Vpp, and brackets R3 in its first window at tt in both
 ## Device bypass in boot
 
 ngspice's device bypass took 23% off boot's steps, but the run then failed to converge where it
-resumed at 330 us, so boot and wake use KLU alone (boot at tt). enpulse, which resumes once near its
-end, converged with bypass at the three corners and moved its cycle counts by at most one cycle. boot stops once its swing
-over 5 us lies within 0.8% of that 45 us earlier, checked every 5 us, and reads 0.87% of drift
-over its last 500 cycles against the 1% of the design review's DR-6. Its swing creeps with XOUT's
-servo, whose mean is still 13 mV under its level at 405 us and rises with a time constant of about
-87 us.
+resumed at 330 us, so boot and wake use KLU alone (boot at tt). enpulse, which resumes once near
+its end, converged with bypass at the three corners and moved its cycle counts by at most one
+cycle. boot now stops once its swing over 5 us lies within 0.8% of that 45 us earlier, checked
+every 5 us, and reads 0.87% of drift over its last 500 cycles against the 1% of the design
+review's DR-6. Its swing creeps with XOUT's servo: in a run to 410 us, XOUT's mean still lay 13 mV
+under its level at 405 us and rose with a time constant of about 87 us.
 
 ## DC sweeps under ngspice's HSPICE mode
 
