@@ -135,6 +135,6 @@ means that everything that failed is on the pending list.
 | signoff | the configurations, the locked limits and the pending list |
 | layout | one Magic script a drawn block |
 | records | the configuration of the records that run outside CI |
-| scripts | qualifier synthesis and its SPICE writer, layout pictures, the crossings run, plots and the results table |
+| scripts | qualifier synthesis and its SPICE writer, layout pictures, the crossings run, plots, the results table and the run-time table |
 | tests | tests of the measurement code, test cases and planted faults |
 | doc | datasheet, design review and design failures |

@@ -387,7 +387,7 @@ at the regulated point (steady at tt). Without the trap's seed the overtone high
 0.26% (low) of drift at tt, against 0.14% and 0.12% after 450 settling cycles before (clean-clone
 runs on commits edebf2a and 3f5688d). Their envelope settles with 2 L / R3 over one plus a loop
 gain of about 4, near 420 us, and XOUT's and XIN's means still rise from the drive steps' levels
-through the hold, while the core works within 0.12 to 0.18 V of its headroom.
+through the hold, while the core's VDS - VDSAT at XOUT's trough is only 0.12 to 0.18 V.
 
 ## steady over the time of one run
 
