@@ -172,6 +172,7 @@ foreach k 1 2 3 4 5 6 7 8
     end
     if $found = 0
       echo "Error: no VHOLD in 0.3 to 1.6 V gives a core current of $target A"
+      quit 1
     end
     let icore = i(VCORE)*1e6
     echo "vhold_$case = $vnow"

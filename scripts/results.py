@@ -90,15 +90,20 @@ def table(runs):
     return "\n".join(lines)
 
 
+def write_between(begin, end, lines, script):
+    """Put a generated table in the datasheet in place of the one between its markers."""
+    text = DATASHEET.read_text()
+    if begin not in text or end not in text:
+        sys.exit(f"{script}: {DATASHEET} has no markers for its table")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    DATASHEET.write_text(head + lines + tail)
+
+
 def main():
     # the folder of the signoff runs, this checkout's by default
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff"
-    text = DATASHEET.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"results: {DATASHEET} has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    DATASHEET.write_text(head + table(runs) + tail)
+    write_between(BEGIN, END, table(runs), "results")
 
 
 if __name__ == "__main__":

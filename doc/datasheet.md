@@ -270,15 +270,15 @@ The seeded overtone runs hold their rows at tt only. Their drift reads higher th
 crystals', because the overtone mode's envelope settles with 2 L / R3 over one plus its loop gain of
 about 4, near 420 us, while XOUT's and XIN's means still rise from the drive steps' levels over the
 hold, and the core's VDS - VDSAT at XOUT's trough is only 0.12 to 0.18 V on the drive steps
-(steady_ovt_hi at tt). Outside CI, steady_ovt_hi at ff_hot (`signoff sim`, with the earlier seeded
-bench and on the circuits before the amplitude comparator, which the seeded run does not use since
-it holds RELEASE from the bench) read 0.813 Vpp, 116 ppm, 49.3%, 124.8 uA and 0.11% of drift. At
-ss_cold the high range has no regulated point at or above 0.6 Vpp: its drive steps give a net
-negative resistance of 76.6, 69.8 and 56.8 ohm at 0.613, 0.649 and 0.681 Vpp against R3 of 120 ohm,
-so the swing would settle near 0.5 Vpp, where the core's large-signal transconductance at full
-current falls to R3. The model's swing at ss_cold ends at 0.52 Vpp. The fifth overtone's row caps
-the core's small-signal level in this mode, so the swing at ss_cold and the trap rows at the
-crossings (below) stand open in signoff/pending.
+(steady_ovt_hi at tt, `.ci/run` on commit edebf2a). Outside CI, steady_ovt_hi at ff_hot (`signoff
+sim`, with the earlier seeded bench and on the circuits before the amplitude comparator, which the
+seeded run does not use since it holds RELEASE from the bench) read 0.813 Vpp, 116 ppm, 49.3%, 124.8
+uA and 0.11% of drift. At ss_cold the high range has no regulated point at or above 0.6 Vpp: its
+drive steps give a net negative resistance of 76.6, 69.8 and 56.8 ohm at 0.613, 0.649 and 0.681 Vpp
+against R3 of 120 ohm, so the swing would settle near 0.5 Vpp, where the core's large-signal
+transconductance at full current falls to R3. The model's swing at ss_cold ends at 0.52 Vpp. The
+fifth overtone's row caps the core's small-signal level in this mode, so the swing at ss_cold and
+the trap rows at the crossings (below) stand open in signoff/pending.
 
 ### Start-up in the overtone mode
 
