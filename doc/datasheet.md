@@ -447,14 +447,14 @@ current-control mirrors, which the 15 PMOS sources multiply. The estimate depend
 flicker term is taken: counting all of XOUT's noise current at 10 kHz against that at fs as
 upconverted gives about -122 dBc/Hz at tt, which would miss the -135 dBc/Hz of the row.
 
-The push bench runs the whole circuit, seeded from one state run at 1.8 V, at 1.62, 1.8 and
-1.98 V with equal steps of T/50 and equal cycle counts, and times XIN's fundamental while checking
-that CLK gives one pulse a cycle. Pushing from 1.62 to 1.98 V is +0.2 to +3.5 ppm in the high
-range and -1.0 to +4.5 ppm in the low range over the three corners (push bench in the `.ci/run` on
-commit edebf2a, xo_core and xo_peak extracted, the other blocks from their schematics). The short
-runs leave the crystal's envelope unsettled, so these figures resolve pushing to about 3 ppm. At
-tt, runs of 450 (high) and 300 (low) cycles gave -1.1 and -0.6 ppm, where the bench then gave 1.2
-and 0.3 ppm on the same circuits.
+The push bench runs the whole circuit, seeded from one state run at 1.8 V, at 1.62, 1.8 and 1.98 V
+with equal steps of T/50 and equal cycle counts, and times XIN's fundamental while checking that CLK
+gives one pulse a cycle. Pushing from 1.62 to 1.98 V is +0.2 to +3.5 ppm in the high range and -1.0
+to +4.5 ppm in the low range over the three corners (push bench in the `.ci/run` on commit edebf2a,
+xo_core and xo_peak extracted, the other blocks from their schematics). The short runs leave the
+crystal's envelope unsettled, so these figures resolve pushing to about 3 ppm. In runs of 450 (high)
+and 300 (low) cycles at tt, pushing read -1.1 and -0.6 ppm where the bench read 1.2 and 0.3 ppm
+(push at tt, `signoff sim`, with the seed's earlier 10 ns release).
 
 ### Mismatch
 
