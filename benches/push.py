@@ -56,7 +56,8 @@ CLK_MATCH = 500e-6
 # over one plus the loop gain (about 50 us high and 140 us low), and the regulated swing moves by
 # about 3% across the supplies. Each frequency therefore still carries some of that transient, and
 # pushing is resolved to about 3 ppm. At tt, runs of 450 (high) and 300 (low) cycles timed over
-# their last 150 and 100 cycles gave -1.1 and -0.6 ppm, where this bench gives 1.2 and 0.3 ppm.
+# their last 150 and 100 cycles gave -1.1 and -0.6 ppm, where this bench gave 1.2 and 0.3 ppm with
+# the seed's earlier 10 ns release and gives 2.1 and 1.6 ppm with its 1 ns release and KLU.
 
 # nets of the snapshot: the loop and servo state, then every node that is coupled to a pin by a
 # capacitor, since the operating point would charge that capacitor to the pin's crest
@@ -67,11 +68,12 @@ NETS = STATE_NETS + ["xdut.xbank.bi", "xdut.xbank.bo", "xdut.xpeak.gate", "xdut.
 
 ARM = "arm"
 
-# every step at the deck's largest step
+# every step at the deck's largest step, with the long runs' solver options
 # With the default trtol, ngspice refines the steps at CLK's edges, differently at each supply, and
 # unwarping over such steps left up to 10 ppm of scatter at T/50 and up to 1.6 ppm at T/100. With
 # equal steps the warping is removed exactly, and T/50 gave the frequencies of T/100 within 0.7 ppm
-# at tt and ss_cold. The state run takes a third fewer Newton iterations.
+# at tt and ss_cold. The state run takes a third fewer Newton iterations. KLU and device bypass
+# moved each frequency by at most 1.2 ppm at tt.
 UNIFORM_STEPS = f"\n.option trtol=1000\n{TRANSIENT_OPTIONS}\n"
 
 
