@@ -73,7 +73,7 @@ ARM = "arm"
 # unwarping over such steps left up to 10 ppm of scatter at T/50 and up to 1.6 ppm at T/100. With
 # equal steps the warping is removed exactly, and T/50 gave the frequencies of T/100 within 0.7 ppm
 # at tt and ss_cold. The state run takes a third fewer Newton iterations. KLU and device bypass
-# moved each frequency by at most 1.2 ppm at tt.
+# moved each frequency by at most 0.8 ppm and pushing by at most 1.2 ppm at tt.
 UNIFORM_STEPS = f"\n.option trtol=1000\n{TRANSIENT_OPTIONS}\n"
 
 
