@@ -142,8 +142,7 @@ def drive_deck(env, key, amps, schedule, tag, steps):
     return common(env, crystal, "drive") + f"""{TRANSIENT_OPTIONS}
 
 * motional arm replaced by its current, with 100 Mohm of source resistance
-* Each step ramps over the first part of its time, as an envelope would, so the servo keeps up
-* with the core's class-C bias shift. Every step ends on a zero of the current.
+* Each step ramps over its first cycles, as an envelope would, and ends on a zero of the current.
 BDRIVE XOUT DRV I = pwl(time, {', '.join(points)}) * sin({2 * math.pi * fs:.9g} * time)
 VDRIVE DRV XIN 0
 RDRIVE XOUT XIN 100meg
@@ -244,7 +243,8 @@ def seeded_deck(env, key, point):
     # other modes and an overtone crystal's trap start as they stand at the pins' crest.
     rest = {"pins": point["seed"]["xin"] - point["seed"]["xout"] - point["pins"],
             "trap": point["seed"]["xout"] - point["xout_mean"]}
-    return common(env, crystal, "seeded", rest=rest) + motional_arm(crystal, seed_voltage(crystal, point), 1e-9) + f"""{TRANSIENT_OPTIONS}
+    arm = motional_arm(crystal, seed_voltage(crystal, point), 1e-9)
+    return common(env, crystal, "seeded", rest=rest) + arm + f"""{TRANSIENT_OPTIONS}
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 * release held on, so the run need not count the qualifier's 1024 cycles
 {released(env)}
@@ -275,7 +275,8 @@ def measure_seeded(folder, key, point):
     measured = phase_frequency(t[after], data["v(xin)"][after], fs, hold + period / 4, PHASE_WINDOW)
     clk_frequency = frequency(t[after], clk[after], level)
     if abs(clk_frequency / measured - 1) > CLK_MATCH:
-        raise MeasurementError(f"CLK runs at {clk_frequency:.7g} Hz against XIN's {measured:.7g} Hz, range {key}")
+        raise MeasurementError(f"CLK runs at {clk_frequency:.7g} Hz against XIN's {measured:.7g} Hz, "
+                               f"range {key}")
     # trapezoidal warping taken out over the run's own steps
     f_clk = unwarp_trapezoidal(measured, np.diff(t[after]))
     swings = cycle_swings(t, vout, fs, hold)
@@ -369,7 +370,7 @@ def run_range(env, key, centre, shares=FINE_SHARES):
 
 
 def qualifier_current(env, keys):
-    """The kit-cell qualifier's VDDQ current at the frequency of each range key, from its run at the corner."""
+    """The kit-cell qualifier's VDDQ current at each range key's frequency, from its run at the corner."""
     ranges = sorted({key.removeprefix("ovt_") for key in keys})
     figures = run_deck(counting_qualifier(env, ranges), Path(env["SIGNOFF_DIR"]), "qualifier")
     if figures.get("qualifier_counting") != 1:
