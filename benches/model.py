@@ -57,7 +57,7 @@ DETECTOR_STEPS = 50
 # transistor drive steps around the model's regulated motional current, each a ramp and a length
 # in cycles
 # The first step ramps from rest. A step's swing is within 0.2% of its settled value 100 cycles
-# after a ramp of 5%, although its negative resistance still moves with the servo's PI tail, so
+# after a ramp of 8%, although its negative resistance still moves with the servo's PI tail, so
 # these steps are shorter than steady's.
 DRIVE_SHARES = [0.95, 1.0, 1.05]
 DRIVE_SCHEDULE = {"hi": [(150, 250), (20, 120), (20, 120)], "lo": [(100, 170), (20, 80), (20, 80)]}
@@ -519,7 +519,8 @@ def delay_deck(env, key):
     enable = f"pwl(0 0 {EN_STEP} 0 {EN_STEP + 5e-9:.9g} {vdd})"
     # The motional arms carry no DC, so they are left out, or the EN step would start the crystal.
     board = trap(crystal) if crystal.get("overtone") else ""
-    return common(env, crystal, "start delay from EN", enable, overtone=False) + board + f"""{TRANSIENT_OPTIONS}
+    header = common(env, crystal, "start delay from EN", enable, overtone=False) + board
+    return header + f"""{TRANSIENT_OPTIONS}
 XDUT VDD 0 XIN XOUT IREF EN RANGE OVERTONE CLK READY VDDQ RSTN CKRAW AMPOK RELEASE RDYQ godpierce_xo_analog
 RREL RELEASE 0 100k
 RRDY RDYQ 0 100k

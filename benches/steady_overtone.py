@@ -16,7 +16,7 @@ import steady  # noqa: E402
 # XOUT swing that the drive steps are centred on, and their shares of the centre's current
 # The trap cancels most of XOUT's capacitance at the overtone, so the motional current of a given
 # swing moves with the trap's inductor and the MIM corner, and the window's centre is taken from an
-# AC run with the core at its current floor. The overtone mode's loop gain is near 5, so the negative
+# AC run with the core at its current floor. The high range's loop gain is near 4, so its negative
 # resistance moves only about 1.5 times across 16% of drive. Five steps over 32% then span the
 # crossing wherever the AC run's estimate lies within about 15% of it.
 CENTRE_SWING = {"ovt_hi": 0.60, "ovt_lo": 0.79}

@@ -182,7 +182,7 @@ COUNTED_CYCLES = 16
 
 
 def counting_qualifier(env, keys=("hi", "lo")):
-    """The kit-cell qualifier counting at the frequency of each range key; prints its VDDQ current at each.
+    """The kit-cell qualifier counting at each range key's frequency, with its VDDQ current at each.
 
     The count is the qualifier's busiest state, so its current bounds the current after release,
     when the counter's clock is stopped and only the synchronisers, the release flop and the
